@@ -1,0 +1,167 @@
+pa_rf single-tone power sweep at 2.44 GHz after the bias trim
+.include ../circuit/pa_rf.spice
+
+xrf rf_in rf_out d0 d1 d2 d3 d4 d5 iref sense ref vdd vpa 0 pa_rf
+
+* supplies
+vvdd vdd 0 {vdd}
+vvpa vpa 0 {vpa}
+
+* reference current with its source leakage
+iiref 0 iref 20u
+rirefp iref 0 100meg
+cirefp iref 0 1p
+
+* code bits through a logic source resistance
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
+rb0 b0 d0 1k
+rb1 b1 d1 1k
+rb2 b2 d2 1k
+rb3 b3 d3 1k
+rb4 b4 d4 1k
+rb5 b5 d5 1k
+
+* 50 ohm source and load
+vsrc src 0 dc 0 sin(0 0 2.44g)
+rsrc src rf_in 50
+rload rf_out 0 50
+
+.control
+set num_threads=1
+
+* trim search, a bit is kept while the replica reads below target
+op
+let high = v(vdd)
+let rail = v(vpa)
+set logic = "$&high"
+set pa_rail = "$&rail"
+set code = 0
+foreach bit 5 4 3 2 1 0
+  alter vb$bit dc = $logic
+  op
+  if v(sense) > v(ref)
+    let next = $code + 2^$bit
+    set code = "$&next"
+  else
+    alter vb$bit dc = 0
+  end
+end
+echo "code = $code"
+
+save v(rf_out) i(vvdd) i(vvpa) v(xrf.d_drv) v(xrf.xdrv.gate) v(xrf.ibd) v(xrf.g_out) v(xrf.vbias) v(xrf.xout.mid_out) v(xrf.xout.mid_rep) v(xrf.d_out) v(xrf.vcas)
+
+* sweep state: phase 0 steps the input until the gain drops 1 dB,
+* phase 1 runs at the interpolated input P1dB, phase 2 at 3 dB beyond it
+set pin = -30
+set step = 2
+set phase = 0
+set found = 0
+set gain0 = 0
+set pin_last = 0
+set gain_last = 0
+set runs = 0
+
+* each run settles for 10 cycles, then 4 cycles are measured at 128 points a cycle
+repeat 30
+  let source_amp = sqrt(400*10^(($pin - 30)/10))
+  set amp = "$&source_amp"
+  alter @vsrc[sin] = [ 0 $amp 2.44g ]
+  tran 3.20184e-12 5.73770e-9 4.09836e-9 3.20184e-12
+  linearize
+  let wt = 2*pi*2.44e9*time
+  let in_phase = 2*mean(v(rf_out)*cos(wt))
+  let quadrature = 2*mean(v(rf_out)*sin(wt))
+  let pout_w = (in_phase^2 + quadrature^2)/100
+  let pin_w = 10^(($pin - 30)/10)
+  let pout = 10*log10(pout_w) + 30
+  let gain = pout - $pin
+  let pdc = -mean(i(vvdd))*$logic - mean(i(vvpa))*$pa_rail
+  let pae = 100*(pout_w - pin_w)/pdc
+  set gain_now = "$&gain"
+  let runs_next = $runs + 1
+  set runs = "$&runs_next"
+
+  if $phase = 2
+    let drain = v(xrf.d_drv)
+    let drv_amp_v = vecmax(abs(drain - mean(drain)))
+    let drv_vds_peak_v = vecmax(drain)
+    let vgs_driver = vecmax(abs(v(xrf.xdrv.gate)))
+    let vgs_output = vecmax(abs(v(xrf.g_out)))
+    let vgs_replica = vecmax(abs(v(xrf.vbias)))
+    let vgs_diode = vecmax(abs(v(xrf.ibd)))
+    let thin_vgs_max_v = vgs_driver
+    if vgs_output > thin_vgs_max_v
+      let thin_vgs_max_v = vgs_output
+    end
+    if vgs_replica > thin_vgs_max_v
+      let thin_vgs_max_v = vgs_replica
+    end
+    if vgs_diode > thin_vgs_max_v
+      let thin_vgs_max_v = vgs_diode
+    end
+    let vgd_driver = vecmax(abs(v(xrf.d_drv) - v(xrf.xdrv.gate)))
+    let vgd_output = vecmax(abs(v(xrf.xout.mid_out) - v(xrf.g_out)))
+    let vgd_replica = vecmax(abs(v(xrf.xout.mid_rep) - v(xrf.vbias)))
+    let thin_vgd_max_v = vgd_driver
+    if vgd_output > thin_vgd_max_v
+      let thin_vgd_max_v = vgd_output
+    end
+    if vgd_replica > thin_vgd_max_v
+      let thin_vgd_max_v = vgd_replica
+    end
+    let out_vds_max_v = vecmax(v(xrf.xout.mid_out))
+    let cas_vds_max_v = vecmax(v(xrf.d_out) - v(xrf.xout.mid_out))
+    let cas_vgd_max_v = vecmax(abs(v(xrf.d_out) - v(xrf.vcas)))
+    echo "drv_amp_v = $&drv_amp_v"
+    echo "drv_vds_peak_v = $&drv_vds_peak_v"
+    echo "thin_vgs_max_v = $&thin_vgs_max_v"
+    echo "thin_vgd_max_v = $&thin_vgd_max_v"
+    echo "out_vds_max_v = $&out_vds_max_v"
+    echo "cas_vds_max_v = $&cas_vds_max_v"
+    echo "cas_vgd_max_v = $&cas_vgd_max_v"
+    destroy all
+    break
+  end
+
+  if $phase = 1
+    let p1db_dbm = $pin + $gain0 - 1
+    echo "p1db_dbm = $&p1db_dbm"
+    echo "pae_pct = $&pae"
+    let pin_beyond = $pin + 3
+    set pin = "$&pin_beyond"
+    set phase = 2
+  end
+
+  if $phase = 0
+    echo pin $pin gain $gain_now
+    if $runs = 1
+      set gain0 = "$gain_now"
+    end
+    let drop = $gain0 - $gain_now
+    if drop > 1
+      let pin_p1db = $pin_last + ($pin - $pin_last)*($gain0 - 1 - $gain_last)/($gain_now - $gain_last)
+      set pin = "$&pin_p1db"
+      set phase = 1
+      set found = 1
+    else
+      if drop > 0.5
+        set step = 0.5
+      end
+      set pin_last = "$pin"
+      set gain_last = "$gain_now"
+      let pin_next = $pin + $step
+      set pin = "$&pin_next"
+    end
+  end
+  destroy all
+end
+if $found = 0
+  echo no compression found up to $pin dBm input
+end
+.endc
+.end

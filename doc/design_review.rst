@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and again later from the plan and the specification alone. Each
+finding below was a concrete failing case. The plan was changed for each one, and no limit of the specification was
+eased. The last column names the run or the test that shows the fix, and the results section of the README gives the
+figures.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The driver gate was DC-coupled to the 50 ohm port, which pulls the resistive-bias node to a few millivolts.
+       The driver is then off and the gain collapses at every corner.
+     - high
+     - Series input MIM of about 5 pF ahead of the bias resistor in ``pa_driver``.
+     - ``ac`` gain at every corner; the K sweep starts at 0.1 GHz, where the MIM matters; the planted fault
+       ``input_dc_path``
+   * - R2
+     - Comparator kickback lands on a 20 kohm reference node and a 200 ohm sense node. The reference droops during
+       every decision, each trial reads low, and the search ends at code 63.
+     - high
+     - Equal MIMs of at least 10 pF from ``sense`` and ``ref`` to vpa in ``sense_pair``, so the kick is common mode.
+     - ``cal`` prints the code found by the logic beside the code of a static search at the same corner
+   * - R3
+     - A 30 um replica at N = 16 has 2 to 2.3% sigma of current mismatch, which put the Iq error budget above 10%.
+     - high
+     - N = 8 with a 60 um replica at 2 mA, Iq target 16 mA, Rsense 200 ohm and Rref 20 kohm from one unit resistor.
+     - ``iq_cal`` with eight mismatch samples at every corner
+   * - R4
+     - A 1 Mohm leak across the bench reference lost 2.5 to 4% of ``iref``, with the same sign as the SAR step error.
+     - high
+     - The reference source is 20 uA with 100 Mohm and 1 pF in parallel, and the datasheet states this requirement.
+     - ``cal`` at ss_cold and ff_hot
+   * - R5
+     - The thin driver drain sits at vdd, so a plain interstage drives its Vds and Vgd past 1.98 V near compression.
+     - high
+     - A step-up interstage holds the driver drain amplitude small. ``power`` prints the driver drain amplitude and
+       peak Vds.
+     - stress rows ``stress_thin_vgs``, ``stress_thin_vgd`` and ``stress_out_vds`` at every corner
+   * - R6
+     - With ``en`` high before vpa arrives, an unpowered comparator gives six equal decisions and ``done`` latches a
+       code of 0 or 63.
+     - high
+     - The comparator reports ``valid``, and a strobe without it restarts the search with ``done`` low. ``en`` must
+       rise after both supplies are in range.
+     - ``cal_early`` (``en`` raised before the vpa ramp) and the row ``cal_en_early``
+   * - R7
+     - A new ``en`` after ``done`` kept the old code and could only set bits, so a small drift became a large error.
+     - medium
+     - Start loads code 32 and clears ``done``.
+     - the logic's own testbench (not built yet, listed as pending)
+   * - R8
+     - The RF decks changed the code with ``alterparam`` and no ``reset``, so every trial solved the same circuit.
+     - medium
+     - The code bits come from voltage sources changed by ``alter`` before each operating point, and every RF deck
+       prints ``code``.
+     - ``ac`` and ``power`` print ``code`` at every corner
+   * - R9
+     - At 12 mA of Iq, the unbooked coil drop and match loss left P1dB at 13.1 to 13.6 dBm at ss_hot.
+     - high
+     - Iq of 16 mA, a load near 65 ohm, and 0.8 dB of coil and MIM loss in the budget.
+     - ``p1db`` at every corner, ss_hot in the results table
+   * - R10
+     - Eight fixed-seed samples cannot show a 3 sigma budget.
+     - medium
+     - A 30-sample static trim row at ss_cold and ff_hot and a sampled comparator offset row.
+     - not built yet, listed as pending
+   * - R11
+     - Sampled calibration runs, faults on sampled rows and an extracted core would take the run past its CPU
+       budget.
+     - high
+     - Faults aim at short benches only, and each bench has a CPU target.
+     - the CPU table of the README, measured on every run
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A class-A driver at 5 mA with a 0.25 V drain amplitude delivers well under a milliwatt, which cannot drive the
+       output stage to 13 dBm if that stage has only 7 to 8 dB of gain.
+     - high
+     - The output stage carries most of the gain. The parallel resistance at ``g_out`` is kept high, so the power
+       that the driver must deliver at P1dB fits its current and amplitude.
+     - ``power`` prints the driver drain amplitude at P1dB and beyond, and ``p1db`` at every corner
+   * - S2
+     - The first SAR decision could fall before the cascode gate divider and the bias mirrors had started up, and a
+       starved replica trims high.
+     - high
+     - The logic waits 8 idle cycles after Start, and every bias node settles within them at every corner.
+     - ``cal_fast`` (fast supply ramps, ``en`` as the supplies reach range) and its row ``iq_cal_fast``
