@@ -38,3 +38,14 @@ Reference node settling after power-up
     constant of 230 to 290 ns. It needs 0.9 to 1.7 us after the supplies to come within a quarter step. The logic
     takes its first decision 18 cycles (2.25 us) after ``en``, so ``en`` raised as the supplies reach their range is
     still safe. The ``cal_fast`` run covers this case.
+
+Calibration testbench
+---------------------
+
+Static search that never left the logic's code
+    After ``done``, the ``cal`` testbench forces each code bridge through its model to run a static search on the
+    same devices. The first version set both levels of a bridge to the trial value. A ``dac_bridge`` ramps at
+    (``out_high`` - ``out_low``)/``t_fall``, so a bridge with equal levels stopped moving, and the search returned the
+    logic's own code whatever the circuit did. The first 8-sample ``cal`` run at ss_cold showed it, with static codes
+    of 0 in three samples. The two levels now stay one vdd apart around the bit that the logic holds, and the same
+    run gives a static code within one step of the logic's code in every sample.
