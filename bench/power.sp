@@ -1,30 +1,6 @@
 pa_rf single-tone power sweep at 2.44 GHz after the bias trim
-.include ../circuit/pa_rf.spice
-
-xrf rf_in rf_out d0 d1 d2 d3 d4 d5 iref sense ref vdd vpa 0 pa_rf
-
-* supplies
-vvdd vdd 0 {vdd}
-vvpa vpa 0 {vpa}
-
-* reference current with its source leakage
-iiref 0 iref 20u
-rirefp iref 0 100meg
-cirefp iref 0 1p
-
-* code bits through a logic source resistance
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
-vb4 b4 0 0
-vb5 b5 0 0
-rb0 b0 d0 1k
-rb1 b1 d1 1k
-rb2 b2 d2 1k
-rb3 b3 d3 1k
-rb4 b4 d4 1k
-rb5 b5 d5 1k
+.include rf_fixture.inc
+.include trim.inc
 
 * 50 ohm source and load
 vsrc src 0 dc 0 sin(0 0 2.44g)
@@ -32,27 +8,6 @@ rsrc src rf_in 50
 rload rf_out 0 50
 
 .control
-set num_threads=1
-
-* trim search, a bit is kept while the replica reads below target
-op
-let high = v(vdd)
-let rail = v(vpa)
-set logic = "$&high"
-set pa_rail = "$&rail"
-set code = 0
-foreach bit 5 4 3 2 1 0
-  alter vb$bit dc = $logic
-  op
-  if v(sense) > v(ref)
-    let next = $code + 2^$bit
-    set code = "$&next"
-  else
-    alter vb$bit dc = 0
-  end
-end
-echo "code = $code"
-
 save v(rf_out) i(vvdd) i(vvpa) v(xrf.d_drv) v(xrf.xdrv.gate) v(xrf.ibd) v(xrf.g_out) v(xrf.vbias) v(xrf.xout.mid_out) v(xrf.xout.mid_rep) v(xrf.d_out) v(xrf.vcas)
 
 * sweep state: phase 0 steps the input until the gain drops 1 dB,
@@ -66,12 +21,12 @@ set pin_last = 0
 set gain_last = 0
 set runs = 0
 
-* each run settles for 10 cycles, then 4 cycles are measured at 128 points a cycle
+* each run settles for 10 cycles, then 4 cycles are measured at 64 points a cycle
 repeat 30
   let source_amp = sqrt(400*10^(($pin - 30)/10))
   set amp = "$&source_amp"
   alter @vsrc[sin] = [ 0 $amp 2.44g ]
-  tran 3.20184e-12 5.73770e-9 4.09836e-9 3.20184e-12
+  tran 6.40369e-12 5.73770e-9 4.09836e-9 6.40369e-12
   linearize
   let wt = 2*pi*2.44e9*time
   let in_phase = 2*mean(v(rf_out)*cos(wt))

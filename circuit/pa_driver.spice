@@ -10,18 +10,22 @@ xrb gate ibd vss sky130_fd_pr__res_high_po w=20 l=2.5
 xcbias ibd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * gain device and its bias diode
-* 84 fingers of 1.5 um against one finger, so 50 uA sets about 5 mA with the drain at vdd
-* 0.3 um length holds the copy when the drain sits a volt above the diode
-xdrv d gate vss vss sky130_fd_pr__nfet_01v8 w=126 l=0.3 nf=84
-+ ad=18.27 as=18.705 pd=150.36 ps=153.94
-xdiode ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 nf=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
+* class AB on purpose: 160 fingers of 3 um against 6 fingers take about 1.3 mA from 50 uA,
+* a low current density whose gain rises with drive and offsets the output stage's early compression
+xdrv d gate vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.3 nf=160
++ ad=69.6 as=70.47 pd=526.4 ps=532.98
+xdiode ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 nf=6
++ ad=2.61 as=3.48 pd=19.74 ps=26.32
+
+* drain harmonic bypass
+* 2.5 pF shorts the driver's current harmonics, which would otherwise add to the drain swing
+xcx d vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * step-up interstage
-* 0.6 pF in series against the 3 nH shunt coil at out lifts the gate swing to about twice the drain swing
-xcs d link sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
-* about 5 ohm series resistor damps the interstage
-xrs link out vss sky130_fd_pr__res_high_po w=100 l=0.4
+* 1 pF in series against the 2.25 nH shunt coil at out lifts the gate swing to about 3.5 times the drain swing
+xcs d link sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* about 1.4 ohm series resistor damps the interstage
+xrs link out vss sky130_fd_pr__res_high_po w=400 l=0.4
 
 * wire estimates
 cw_gate gate vss 20f

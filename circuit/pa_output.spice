@@ -2,13 +2,13 @@
 .subckt pa_output g_out g_rep vcas d_out d_rep vss
 
 * output stack
-* gate stopper: without it the cascode's finite gate bypass lets K fall below 1 near 3 GHz at ff_cold
-xstop g_out gate_out vss sky130_fd_pr__res_high_po w=100 l=0.4
+* about 3 ohm gate stopper: without it the cascode's finite gate bypass let K fall below 1 near 3 GHz at ff_cold
+xstop g_out gate_out vss sky130_fd_pr__res_high_po w=200 l=0.4
 * 480 um in 6 um fingers carries 16 mA idle and about 62 mA peak
 xin_out mid_out gate_out vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.15 nf=80
 + ad=69.6 as=71.34 pd=503.2 ps=515.78
 * 1920 um cascode keeps the stack knee low at peak current at ss_hot
-* the kit bins no single g5v0d10v5 instance above 1000 um, so this one is m=2
+* two copies (m=2) because ngspice without hsa mode finds no kit bin for one g5v0d10v5 instance above 1000 um
 xcas_out d_out vcas mid_out vss sky130_fd_pr__nfet_g5v0d10v5 w=960 l=0.5 nf=80 m=2
 + ad=139.2 as=142.68 pd=983.2 ps=1007.78
 

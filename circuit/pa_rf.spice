@@ -7,10 +7,10 @@ xout g_out vbias vcas d_out sense vss pa_output
 xmatch d_out rf_out vss pa_match
 
 * coils
-* driver drain feed, tunes the driver drain with the interstage
-xld vdd d_drv coil l=10.5n
+* driver drain feed, resonates the drain bypass and the interstage
+xld vdd d_drv coil l=1.12n
 * shunt coil of the step-up interstage, cold end on the decoupled vbias node
-xlg g_out vbias coil l=3.0n
+xlg g_out vbias coil l=2.25n
 * output drain feed, resonates the drain and forms the output match
 xlo vpa d_out coil l=2.8n
 

@@ -5,6 +5,58 @@ Each note records a failure met while designing, with its cause and the fix. Fig
 Block-level runs were plain ngspice decks outside the sign-off configuration, and the README names the sign-off
 runs.
 
+RF path
+-------
+
+P1dB short with a class-A driver
+    With the driver in class A at 5 mA, P1dB was 10.7 to 12.1 dBm across the corners. The 480 um output device at
+    16 mA compresses gradually, and the cascode's headroom adds to it. A higher load resistance, a 2880 um cascode,
+    vcas at 2.1 or 2.4 V and Iq at 19 mA each moved P1dB by less than 0.5 dB. The driver now runs in class AB at about
+    1.3 mA and a low current density, so its gain rises with drive and offsets the output stage's compression. P1dB is
+    14.4 to 16.0 dBm and PAE 28 to 38% over the corners (``power``). The driver can still deliver the power that the
+    output gate needs, because the parallel resistance at ``g_out`` is about 230 ohm against the 175 ohm minimum that
+    a 5 mA class-A driver would need at P1dB.
+
+Negative drain resistance from the cascode gate
+    A cascode gate fed through about 20 ohm gave the output drain a negative resistance near 3 GHz, and K fell to
+    -1.5. A 20 pF MIM now bypasses ``vcas`` inside ``pa_output``. A remaining dip of K to 0.2 at ff_cold went away
+    with a gate stopper of about 3 ohm on the output device.
+
+Driver mirror at minimum length
+    At L 0.15 the driver ran 2.5 times its intended current at ff_cold (13 mA), because its drain sits near vdd while
+    the bias diode sits at 0.9 V. Both devices are at L 0.3.
+
+Driver drain swing from harmonics
+    The class-AB driver's current harmonics pushed its drain peak 0.5 V above vdd. A 2.5 pF drain bypass and a higher
+    step-up ratio brought it down. At ff_hot it is still 0.40 V at 3 dB beyond P1dB against the plan's budget of
+    0.25 V, so this stays on the pending list. The thin device stress rows hold there, with Vgd at 1.95 V.
+
+Wide thick-oxide device without a model bin
+    One nfet_g5v0d10v5 instance above about 1000 um found no model bin in plain ngspice, so the output cascode is two
+    equal instances (m=2). The sign-off runs use ngspice's hsa compatibility mode, and trim codes from plain scratch
+    decks differed from them by up to 16 steps at ff_hot, so every figure in the README comes from the sign-off
+    command.
+
+Comparator
+----------
+
+Level shifter polarity with vpa absent
+    The first level shifter down to vdd inverted its input, so with vpa at 0 V ``valid`` read 1. The true-polarity
+    signal now drives the thick inverter, followed by one thin inverter, and both outputs read 0 without vpa.
+
+Rail check referenced to vdd
+    A PMOS rail check with its gate at vdd switched at up to 3.0 V of vpa at ss with -40 C and vdd at 1.98 V, so
+    ``valid`` could be lost at the bottom of the vpa range. The check now compares vpa with 0.9 vdd from a divider that
+    is switched on only during the strobe.
+
+Offset from a strong tail
+    A 10 um tail drove the input pair hard, so the latch pair's mismatch reached the input and sigma was about
+    3.8 mV. A 1 um by 2 um tail brought it to about 1.5 mV (12 samples at tt, block testbench).
+
+Second analysis after the co-simulation
+    An ``op`` or ``reset`` after the transient restarts the co-simulated logic, which Icarus refuses, so the
+    operating-point search of the ``cal`` testbench runs inside the transient, after ``done``, with the run paused.
+
 Bias network
 ------------
 

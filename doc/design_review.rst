@@ -30,7 +30,8 @@ First review
        every decision, each trial reads low, and the search ends at code 63.
      - high
      - Equal MIMs of at least 10 pF from ``sense`` and ``ref`` to vpa in ``sense_pair``, so the kick is common mode.
-     - ``cal`` prints the code found by the logic beside the code of a static search at the same corner
+     - ``cal`` prints the code found by the logic beside the code of a static search on the same devices, and the
+       row ``cal_code_static`` holds them within one step at every corner and mismatch sample
    * - R3
      - A 30 um replica at N = 16 has 2 to 2.3% sigma of current mismatch, which put the Iq error budget above 10%.
      - high
@@ -98,8 +99,8 @@ Second review
      - A class-A driver at 5 mA with a 0.25 V drain amplitude delivers well under a milliwatt, which cannot drive the
        output stage to 13 dBm if that stage has only 7 to 8 dB of gain.
      - high
-     - The output stage carries most of the gain. The parallel resistance at ``g_out`` is kept high, so the power
-       that the driver must deliver at P1dB fits its current and amplitude.
+     - The driver runs in class AB, so its gain rises with drive, and the parallel resistance at ``g_out`` is kept
+       near 230 ohm, above the 175 ohm that a 5 mA class-A driver would need at P1dB.
      - ``power`` prints the driver drain amplitude at P1dB and beyond, and ``p1db`` at every corner
    * - S2
      - The first SAR decision could fall before the cascode gate divider and the bias mirrors had started up, and a
