@@ -31,6 +31,23 @@ Driver drain swing from harmonics
     step-up ratio brought it down. At ff_hot it is still 0.40 V at 3 dB beyond P1dB against the plan's budget of
     0.25 V, so this stays on the pending list. The thin device stress rows hold there, with Vgd at 1.95 V.
 
+Driver drain swing at ff_hot, three attempts
+    The swing at 3 dB beyond P1dB is set by the driver's gain expansion. The further the output stage compresses, the
+    harder the driver drives, and at ff_hot the output gate needs 0.77 V of swing against 0.61 V at tt. Each attempt
+    below ran ``ac`` and ``power`` through ``signoff sim`` on a copy of the project.
+
+    1. A higher step-up (2.0 nH shunt coil, 1.35 pF series capacitor) left the swing at 0.40 V, drove the output
+       harder and took the thin Vgd to 2.06 V, over its 1.98 V limit. The gain at ss_hot fell to 15.9 dB.
+    2. A larger drain bypass (4 or 6 pF, with the drain coil retuned) gave 0.37 to 0.38 V and raised the thin Vgd to
+       1.99 to 2.02 V.
+    3. More driver current lowers the swing but costs P1dB. Four diode fingers (about 2 mA) gave 0.22 V at ff_hot
+       and 12.6 dBm of P1dB at ff_cold and ss_hot, under the 13 dBm limit. A bias that rises with temperature (an
+       eight-finger diode above a triode device) gave 0.32 V at ff_hot, with the thin Vgd at 1.83 V, but left only
+       0.29 dB of P1dB margin at ss_hot.
+
+    The circuit was kept as it was, with 0.40 V at ff_hot and every row of the specification met. The budget stays
+    on the pending list.
+
 Wide thick-oxide device without a model bin
     One nfet_g5v0d10v5 instance above about 1000 um found no model bin in plain ngspice, so the output cascode is two
     equal instances (m=2). The sign-off runs use ngspice's hsa compatibility mode, and trim codes from plain scratch
