@@ -104,8 +104,10 @@ sense resistors run from vpa. The reference current must come from a source whos
 | Bit k, k = 5 down to 0 | 8 each | trial bit set, 6 cycles to settle, one strobe cycle; the bit is kept when the comparator reports the replica below target |
 | Done | 1 | `done` high, code held, comparator clock stopped until the next rising `en` or reset |
 
-A strobe whose comparator outputs do not differ (`valid` low) restarts the search from Start with `done` low, so an
-`en` that arrives before vpa never produces `done`. A falling `en` during a search returns the logic to idle with the
+A strobe whose comparator outputs do not differ (`valid` low) restarts the search from Start with `done` low. With
+`en` raised before the vpa ramp, `done` stayed low until vpa was in range in the `cal_early` run at tt, and the search
+then ended at the same code as in `cal`. An early `en` is still outside the requirement above, because the comparator
+becomes valid part-way up the vpa ramp, before the replica has its full headroom. A falling `en` during a search returns the logic to idle with the
 code held and `done` low. The design has no feedback amplifier and no self-biased block, so the SAR search is its only
 loop.
 
