@@ -49,15 +49,15 @@ foreach k 5 4 3 2 1 0
   end
 end
 
-meas tran iq_uncal avg l.xtop.xrf.xlo.l1#branch from=7u to=8u
-let iq_uncal_error_pct = (iq_uncal/(8*20e-6*20e3/200) - 1)*100
-echo "iq_uncal_error_pct = $&iq_uncal_error_pct"
 .endc
 .include calibration.inc
 .include iq_after_done.inc
 
-* static search against the logic's code
+* reset code before en, and the static search against the logic's code
 .control
+meas tran iq_uncal avg l.xtop.xrf.xlo.l1#branch from=7u to=8u
+let iq_uncal_error_pct = (iq_uncal/iq_target - 1)*100
+echo "iq_uncal_error_pct = $&iq_uncal_error_pct"
 let op_code = $kept
 let code_diff = code - op_code
 echo "op_code = $&op_code"
