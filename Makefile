@@ -1,10 +1,12 @@
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/pa.toml
+CELL_CONFIGS := signoff/pa_output.toml signoff/bias_dac.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl netlist system check clean
+.PHONY: all rtl netlist layout test system crossings check clean
 
-all: rtl netlist
+all: rtl netlist layout
 
 # calibration logic, compiled for ngspice's d_cosim
 rtl: build/pa_cal.vvp
@@ -19,13 +21,21 @@ netlist: build/netlist/bias_dac.spice
 build/netlist/bias_dac.spice: scripts/bias_dac_netlist.py
 	python3 scripts/bias_dac_netlist.py $@
 
+# drawn core, pa_output and bias_dac
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds
+
+test:
+	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py' -v
+
 system: rtl
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
-check: rtl netlist
+check: rtl netlist layout test
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
+	for config in $(CELL_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:
 	rm -rf build

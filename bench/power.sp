@@ -20,6 +20,14 @@ set gain0 = 0
 set pin_last = 0
 set gain_last = 0
 set runs = 0
+set swept = 0
+set worst_drv_amp = 0
+set worst_drv_vds = 0
+set worst_thin_vgs = 0
+set worst_thin_vgd = 0
+set worst_out_vds = 0
+set worst_cas_vds = 0
+set worst_cas_vgd = 0
 
 * each run settles for 10 cycles, then 4 cycles are measured at 64 points a cycle
 repeat 30
@@ -41,44 +49,61 @@ repeat 30
   let runs_next = $runs + 1
   set runs = "$&runs_next"
 
+  * oxide stress at this drive, the worst so far kept for the end of the sweep
+  let drain = v(xrf.d_drv)
+  let drv_amp_v = vecmax(abs(drain - mean(drain)))
+  let drv_vds_peak_v = vecmax(drain)
+  let vgs_driver = vecmax(abs(v(xrf.xdrv.gate)))
+  let vgs_output = vecmax(abs(v(xrf.g_out)))
+  let vgs_replica = vecmax(abs(v(xrf.vbias)))
+  let vgs_diode = vecmax(abs(v(xrf.ibd)))
+  let thin_vgs_max_v = vgs_driver
+  if vgs_output > thin_vgs_max_v
+    let thin_vgs_max_v = vgs_output
+  end
+  if vgs_replica > thin_vgs_max_v
+    let thin_vgs_max_v = vgs_replica
+  end
+  if vgs_diode > thin_vgs_max_v
+    let thin_vgs_max_v = vgs_diode
+  end
+  let vgd_driver = vecmax(abs(v(xrf.d_drv) - v(xrf.xdrv.gate)))
+  let vgd_output = vecmax(abs(v(xrf.xout.mid_out) - v(xrf.g_out)))
+  let vgd_replica = vecmax(abs(v(xrf.xout.mid_rep) - v(xrf.vbias)))
+  let thin_vgd_max_v = vgd_driver
+  if vgd_output > thin_vgd_max_v
+    let thin_vgd_max_v = vgd_output
+  end
+  if vgd_replica > thin_vgd_max_v
+    let thin_vgd_max_v = vgd_replica
+  end
+  let out_vds_max_v = vecmax(v(xrf.xout.mid_out))
+  let cas_vds_max_v = vecmax(v(xrf.d_out) - v(xrf.xout.mid_out))
+  let cas_vgd_max_v = vecmax(abs(v(xrf.d_out) - v(xrf.vcas)))
+  if drv_amp_v > $worst_drv_amp
+    set worst_drv_amp = "$&drv_amp_v"
+  end
+  if drv_vds_peak_v > $worst_drv_vds
+    set worst_drv_vds = "$&drv_vds_peak_v"
+  end
+  if thin_vgs_max_v > $worst_thin_vgs
+    set worst_thin_vgs = "$&thin_vgs_max_v"
+  end
+  if thin_vgd_max_v > $worst_thin_vgd
+    set worst_thin_vgd = "$&thin_vgd_max_v"
+  end
+  if out_vds_max_v > $worst_out_vds
+    set worst_out_vds = "$&out_vds_max_v"
+  end
+  if cas_vds_max_v > $worst_cas_vds
+    set worst_cas_vds = "$&cas_vds_max_v"
+  end
+  if cas_vgd_max_v > $worst_cas_vgd
+    set worst_cas_vgd = "$&cas_vgd_max_v"
+  end
+
   if $phase = 2
-    let drain = v(xrf.d_drv)
-    let drv_amp_v = vecmax(abs(drain - mean(drain)))
-    let drv_vds_peak_v = vecmax(drain)
-    let vgs_driver = vecmax(abs(v(xrf.xdrv.gate)))
-    let vgs_output = vecmax(abs(v(xrf.g_out)))
-    let vgs_replica = vecmax(abs(v(xrf.vbias)))
-    let vgs_diode = vecmax(abs(v(xrf.ibd)))
-    let thin_vgs_max_v = vgs_driver
-    if vgs_output > thin_vgs_max_v
-      let thin_vgs_max_v = vgs_output
-    end
-    if vgs_replica > thin_vgs_max_v
-      let thin_vgs_max_v = vgs_replica
-    end
-    if vgs_diode > thin_vgs_max_v
-      let thin_vgs_max_v = vgs_diode
-    end
-    let vgd_driver = vecmax(abs(v(xrf.d_drv) - v(xrf.xdrv.gate)))
-    let vgd_output = vecmax(abs(v(xrf.xout.mid_out) - v(xrf.g_out)))
-    let vgd_replica = vecmax(abs(v(xrf.xout.mid_rep) - v(xrf.vbias)))
-    let thin_vgd_max_v = vgd_driver
-    if vgd_output > thin_vgd_max_v
-      let thin_vgd_max_v = vgd_output
-    end
-    if vgd_replica > thin_vgd_max_v
-      let thin_vgd_max_v = vgd_replica
-    end
-    let out_vds_max_v = vecmax(v(xrf.xout.mid_out))
-    let cas_vds_max_v = vecmax(v(xrf.d_out) - v(xrf.xout.mid_out))
-    let cas_vgd_max_v = vecmax(abs(v(xrf.d_out) - v(xrf.vcas)))
-    echo "drv_amp_v = $&drv_amp_v"
-    echo "drv_vds_peak_v = $&drv_vds_peak_v"
-    echo "thin_vgs_max_v = $&thin_vgs_max_v"
-    echo "thin_vgd_max_v = $&thin_vgd_max_v"
-    echo "out_vds_max_v = $&out_vds_max_v"
-    echo "cas_vds_max_v = $&cas_vds_max_v"
-    echo "cas_vgd_max_v = $&cas_vgd_max_v"
+    set swept = 1
     destroy all
     break
   end
@@ -117,6 +142,17 @@ repeat 30
 end
 if $found = 0
   echo no compression found up to $pin dBm input
+end
+
+* stress figures, each the worst over every drive of the sweep up to 3 dB beyond P1dB
+if $swept = 1
+  echo "drv_amp_v = $worst_drv_amp"
+  echo "drv_vds_peak_v = $worst_drv_vds"
+  echo "thin_vgs_max_v = $worst_thin_vgs"
+  echo "thin_vgd_max_v = $worst_thin_vgd"
+  echo "out_vds_max_v = $worst_out_vds"
+  echo "cas_vds_max_v = $worst_cas_vds"
+  echo "cas_vgd_max_v = $worst_cas_vgd"
 end
 .endc
 .end

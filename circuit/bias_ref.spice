@@ -55,7 +55,8 @@ xdiode_10 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
 xdiode_11 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
-* twelve cells give the 50 uA of the driver's bias diode
+* driver bias, half from the mirror and half from vdd
+* six cells give 25 uA
 xdriver_bias_0 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
 xdriver_bias_1 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
@@ -68,18 +69,9 @@ xdriver_bias_4 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
 xdriver_bias_5 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
-xdriver_bias_6 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
-+ ad=1.45 as=1.45 pd=5.58 ps=5.58
-xdriver_bias_7 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
-+ ad=1.45 as=1.45 pd=5.58 ps=5.58
-xdriver_bias_8 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
-+ ad=1.45 as=1.45 pd=5.58 ps=5.58
-xdriver_bias_9 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
-+ ad=1.45 as=1.45 pd=5.58 ps=5.58
-xdriver_bias_10 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
-+ ad=1.45 as=1.45 pd=5.58 ps=5.58
-xdriver_bias_11 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
-+ ad=1.45 as=1.45 pd=5.58 ps=5.58
+* about 56k from vdd adds some 20 uA at tt, more on the high supply and less on the low one,
+* so the driver expands less at ff, where its drain and gate swings are largest
+xdriver_feed vdd ibd vss sky130_fd_pr__res_high_po w=0.35 l=55
 
 * cascode-gate divider
 * The lower leg is two thick-oxide diodes instead of a resistor. Their threshold tracks the cascode's, so vcas is

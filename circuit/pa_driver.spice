@@ -10,12 +10,17 @@ xrb gate ibd vss sky130_fd_pr__res_high_po w=20 l=2.5
 xcbias ibd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * gain device and its bias diode
-* class AB on purpose: 160 fingers of 3 um against 6 fingers take about 1.3 mA from 50 uA,
-* a low current density whose gain rises with drive and offsets the output stage's early compression
+* class AB on purpose: about 1.6 mA at a low current density, so its gain rises with drive
+* and offsets the output stage's early compression
 xdrv d gate vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.3 nf=160
 + ad=69.6 as=70.47 pd=526.4 ps=532.98
-xdiode ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 nf=6
-+ ad=2.61 as=3.48 pd=19.74 ps=26.32
+* 13 fingers against 160 over the triode device below
+xdiode ibd ibd diode_source vss sky130_fd_pr__nfet_01v8 w=39 l=0.3 nf=13
++ ad=6.09 as=6.09 pd=46.06 ps=46.06
+* the triode drop roughly doubles from -40 to 105 C as mobility falls, so the idle current rises with
+* temperature: less expansion at ff_hot holds the driver's Vgd, more at ff_cold holds P1dB
+xtriode diode_source vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * drain harmonic bypass
 * 2.5 pF shorts the driver's current harmonics, which would otherwise add to the drain swing
