@@ -69,9 +69,11 @@ xdriver_bias_4 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
 xdriver_bias_5 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
-* about 56k from vdd adds some 20 uA at tt, more on the high supply and less on the low one,
-* so the driver expands less at ff, where its drain and gate swings are largest
-xdriver_feed vdd ibd vss sky130_fd_pr__res_high_po w=0.35 l=55
+* an always-on pfet from vdd adds about as much again at tt, more at ff and on the high supply and less at ss,
+* so the driver expands less where its swings are largest. A resistor in its place followed the passives
+* corner and lost the Vgd row at ff_hot with passives high.
+xdriver_feed ibd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++ ad=0.1218 as=0.1218 pd=1 ps=1
 
 * cascode-gate divider
 * The lower leg is two thick-oxide diodes instead of a resistor. Their threshold tracks the cascode's, so vcas is

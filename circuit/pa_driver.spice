@@ -14,9 +14,9 @@ xcbias ibd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * and offsets the output stage's early compression
 xdrv d gate vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.3 nf=160
 + ad=69.6 as=70.47 pd=526.4 ps=532.98
-* 13 fingers against 160 over the triode device below
-xdiode ibd ibd diode_source vss sky130_fd_pr__nfet_01v8 w=39 l=0.3 nf=13
-+ ad=6.09 as=6.09 pd=46.06 ps=46.06
+* 9 fingers against 160 over the triode device below
+xdiode ibd ibd diode_source vss sky130_fd_pr__nfet_01v8 w=27 l=0.3 nf=9
++ ad=4.35 as=4.35 pd=32.9 ps=32.9
 * the triode drop roughly doubles from -40 to 105 C as mobility falls, so the idle current rises with
 * temperature: less expansion at ff_hot holds the driver's Vgd, more at ff_cold holds P1dB
 xtriode diode_source vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
