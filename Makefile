@@ -28,6 +28,10 @@ layout:
 test:
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py' -v
 
+# block benches at the crossings of the specification's ranges, outside the sign-off run
+crossings: rtl netlist layout
+	python3 scripts/crossings.py
+
 system: rtl
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 

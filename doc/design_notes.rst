@@ -45,8 +45,35 @@ Driver drain swing at ff_hot, three attempts
        eight-finger diode above a triode device) gave 0.32 V at ff_hot, with the thin Vgd at 1.83 V, but left only
        0.29 dB of P1dB margin at ss_hot.
 
-    The circuit was kept as it was, with 0.40 V at ff_hot and every row of the specification met. The budget stays
-    on the pending list.
+    The circuit was kept as it was, with 0.40 V at ff_hot and every row of the specification met. The budget was
+    later withdrawn, because no Vds criterion can hold on a coil-fed driver at ff (review item D1).
+
+Driver Vgd margin against the drawn core
+    The thin-oxide \|Vgd\| row was met at 1.954 V against 1.98 V at ff_hot, and the driver alone set it: its drain
+    peaks near 2.27 V while its gate swings down to about 0.32 V at 3 dB beyond P1dB. Extra capacitance from the
+    layout took it past the limit. With 50 fF more at ``g_out`` and at the output gate, 150 fF at ``d_out`` and
+    50 fF at ``mid_out``, the figure was 1.976 V, and with 150, 150, 300 and 150 fF it was 2.108 V. Every single
+    lever traded this row against P1dB at ff_cold or ss_hot. A higher step-up (1 pF series capacitor cut to
+    0.81 pF) gave 1.938 V and 13.56 dBm at ff_cold. A longer driver (L 0.35) gave 1.958 V and 14.31 dBm at ss_hot.
+    Less driver current gave more P1dB and more Vgd (2.104 V). Neither lever separates ff_hot from ff_cold, which
+    differ only in temperature. At ff_cold the gain compresses softly from small drive with no class-AB
+    expansion, while at ff_hot it expands first.
+
+    The driver's idle current now rises with temperature, with vdd and at the ff process. The bias diode (9
+    fingers of 3 um) sits on a triode nfet of 5/1 um with its gate at vdd, whose drop roughly doubles from -40 to
+    105 C as the mobility falls. Half of the 50 uA bias at tt comes from the mirror and the rest from an always-on
+    pfet of 0.42/1 um from vdd.
+
+    A poly resistor of about 56 kohm from vdd took the second half at first. It met every locked corner (thin
+    \|Vgd\| 1.850 V at ff_hot with the moderate load, P1dB at least 14.71 dBm), but the crossings run showed 2.115
+    V at ff_hot with supplies high and passives high, where the resistor's high corner cut the bias and let the
+    driver expand further. The pfet follows supply and process but not the passives. With the moderate load, the
+    twelve crossings and the five corners then gave a worst thin \|Vgd\| of 1.943 V (ss_hot, supplies high,
+    passives high) and 1.915 V (ff_hot, supplies high, passives high), and a lowest P1dB of 14.19 dBm (ss_hot,
+    supplies low, passives low). Without any feed from vdd, P1dB fell to 12.71 dBm at ss_hot. On the schematic
+    with its wire estimates, ``power`` gave 1.788 V at ff_hot and a lowest P1dB of 14.29 dBm (ff_cold). These
+    trials ran ``power`` and ``ac`` through ``signoff sim`` on a copy of the project, with the extra capacitors
+    and the sizes as parameters, and the crossings through the configuration of ``make crossings``.
 
 Wide thick-oxide device without a model bin
     One nfet_g5v0d10v5 instance above about 1000 um found no model bin in plain ngspice, so the output cascode is two

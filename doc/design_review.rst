@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and again later from the plan and the specification alone. Each
+The plan was reviewed before design work began, again after the first cut, and again before the core was drawn,
+each time from the plan and the specification alone. Each
 finding below was a concrete failing case. The plan was changed for each one, and no limit of the specification was
 eased. The last column names the run or the test that shows the fix, and the results section of the README gives the
 figures.
@@ -46,7 +47,7 @@ First review
      - The thin driver drain sits at vdd, so a plain interstage drives its Vds and Vgd past 1.98 V near compression.
      - high
      - A step-up interstage holds the driver drain amplitude small. ``power`` prints the driver drain amplitude and
-       peak Vds.
+       peak Vds. The amplitude budget of 0.25 V that first stood in for the Vgd row was withdrawn later (D1).
      - stress rows ``stress_thin_vgs``, ``stress_thin_vgd`` and ``stress_out_vds`` at every corner
    * - R6
      - With ``en`` high before vpa arrives, an unpowered comparator gives six equal decisions and ``done`` latches a
@@ -75,7 +76,8 @@ First review
      - Eight fixed-seed samples cannot show a 3 sigma budget.
      - medium
      - A 30-sample static trim row at ss_cold and ff_hot and a sampled comparator offset row.
-     - not built yet, listed as pending
+     - ``iq_trim`` (``trim``, 30 samples at ss_cold and ff_hot, mean and 3 sigma within 7.5%) and
+       ``comparator_offset`` (30 samples at tt and ss_cold, mean and 3 sigma within 2.25% of the sense drop)
    * - R11
      - Sampled calibration runs, faults on sampled rows and an extracted core would take the run past its CPU
        budget.
@@ -108,3 +110,56 @@ Second review
      - high
      - The logic waits 8 idle cycles after Start, and every bias node settles within them at every corner.
      - ``cal_fast`` (fast supply ramps, ``en`` as the supplies reach range) and its row ``iq_cal_fast``
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The driver drain is fed from vdd through its coil, so its quiescent Vds is vdd. At ff (1.98 V) any swing at
+       all takes Vds past 1.98 V, and a criterion on Vds while the device conducts passes only at the one drive
+       where its conduction window is narrowest.
+     - high
+     - No Vds row on the driver, because the specification fixes a coil-fed common-source driver on vdd. Its oxide is
+       held by the thin-oxide \|Vgs\| and \|Vgd\| rows, which ``power`` now judges as the worst over every drive of
+       its sweep up to 3 dB beyond P1dB. The drain amplitude and peak Vds are printed without a row and stated in the
+       README. The 0.25 V amplitude budget is withdrawn, and its pending entry with it.
+     - ``stress_thin_vgs``, ``stress_thin_vgd`` and ``stress_out_vds`` at every corner, worst over the sweep
+   * - D2
+     - Lone replica fingers in the output row either fail LVS or break the diffusion, which leaves each replica
+       finger next to a diffusion edge. The stress effect moves the replica's threshold and mobility, and the Iq
+       after calibration errs by 10 to 15% with no row to show it, since the extraction writes no SA or SB.
+     - high
+     - The replica is five finger pairs that share their ``mid_rep`` drain, set between output groups of even count
+       in one continuous thin diffusion with dummies only at its ends. The layout script prints every finger's SA
+       and SB, and the cascode row is one island per group.
+     - the layout test of the two sets' mean stress terms (within 5%), the ``mirror`` row of ``pa_output``, and
+       ``iq_cal`` with the core extracted
+   * - D3
+     - The extracted core, the sampled offset runs and the model would have taken the whole run past its 120
+       CPU-minute budget.
+     - medium
+     - The comparator offset is found by bisection inside one transient, and extracted ``power`` and ``cal`` runs
+       were timed before the rest was added.
+     - the CPU table of the README and CI's run time
+   * - D4
+     - Capacitance-only extraction drops the poly gate resistance. Cascode fingers contacted at one end put several
+       ohms in series with the cascode gate, where 20 ohm already gave the drain a negative resistance near 3 GHz,
+       and ``k_min`` would not show it.
+     - medium
+     - Every gate is contacted at both ends, and the layout script prints each device's gate resistance.
+     - ``make gate-resistance``, which runs ``ac`` at ff_cold with those resistances in series at the gates
+   * - D5
+     - A single tone sees only AM-AM, so a wrong or zero AM-PM in the envelope model would pass every row.
+     - medium
+     - The model bench prints its gain and AM-PM errors at the fine search levels, and the model gets known-answer
+       tests for IM3 and for the sign of its AM-PM.
+     - not built yet, listed as pending with the model
