@@ -9,32 +9,32 @@ UNIT_WIDTH = 5.0
 UNIT_LENGTH = 2.0
 SWITCH_WIDTH_PER_UNIT = 0.5
 MINIMUM_WIDTH = 0.42
-DIFFUSION_LENGTH = 0.29
+# source and drain lengths as drawn in layout/bias_dac_draft.py
+UNIT_DIFFUSION = 0.29
+SHORT_DIFFUSION = 0.36
 
 
-def junctions(width, fingers):
+def junctions(width, fingers, diffusion):
+    # perimeters include the gate edge, as Magic extracts them
     finger_width = width / fingers
     if fingers % 2 == 0:
         drains, sources = fingers // 2, fingers // 2 + 1
-        drain_perimeter = 2 * drains * DIFFUSION_LENGTH
-        source_perimeter = 2 * sources * DIFFUSION_LENGTH + 2 * finger_width
     else:
         drains = sources = (fingers + 1) // 2
-        drain_perimeter = 2 * drains * DIFFUSION_LENGTH + finger_width
-        source_perimeter = 2 * sources * DIFFUSION_LENGTH + finger_width
-    drain_area = drains * finger_width * DIFFUSION_LENGTH
-    source_area = sources * finger_width * DIFFUSION_LENGTH
-    return (f"ad={drain_area:.4g} as={source_area:.4g} "
-            f"pd={drain_perimeter:.4g} ps={source_perimeter:.4g}")
+    region_area = finger_width * diffusion
+    region_perimeter = 2 * (finger_width + diffusion)
+    return (f"ad={drains * region_area:.4g} as={sources * region_area:.4g} "
+            f"pd={drains * region_perimeter:.4g} ps={sources * region_perimeter:.4g}")
 
 
-def transistor(name, drain, gate, source, body, model, width, length, fingers=1):
+def transistor(name, drain, gate, source, body, model, width, length, fingers=1, diffusion=SHORT_DIFFUSION):
     return (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} "
-            f"w={width:g} l={length:g} nf={fingers}\n+ {junctions(width, fingers)}")
+            f"w={width:g} l={length:g} nf={fingers}\n+ {junctions(width, fingers, diffusion)}")
 
 
 def current_units(name, drain, count):
-    return [transistor(f"{name}_{index}", drain, "vbp", "vdd", "vdd", "pfet_01v8", UNIT_WIDTH, UNIT_LENGTH)
+    return [transistor(f"{name}_{index}", drain, "vbp", "vdd", "vdd", "pfet_01v8", UNIT_WIDTH, UNIT_LENGTH,
+                       diffusion=UNIT_DIFFUSION)
             for index in range(count)]
 
 
@@ -83,10 +83,8 @@ def netlist():
         "* 5k keeps the bias network off the interstage at rf",
         "xriso vbias g_out vss sky130_fd_pr__res_high_po w=1 l=14.2",
         "",
-        "* wire estimates",
-        "cw_vbias vbias vss 50f",
-        "cw_vbp vbp vss 40f",
-        "cw_g_out g_out vss 20f",
+        "* wiring comes from the extracted layout, drawn in layout/bias_dac_draft.py,",
+        "* whose ring of dummy units has gate, source and drain on vdd and drops out of lvs",
         ".ends bias_dac",
         "",
     ]
