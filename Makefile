@@ -4,9 +4,9 @@ CONFIG := signoff/pa.toml
 CELL_CONFIGS := signoff/pa_output.toml signoff/bias_dac.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl netlist layout test system crossings check clean
+.PHONY: all rtl netlist layout extracted test system crossings gate-resistance check clean
 
-all: rtl netlist layout
+all: rtl netlist layout extracted
 
 # calibration logic, compiled for ngspice's d_cosim
 rtl: build/pa_cal.vvp
@@ -24,18 +24,39 @@ build/netlist/bias_dac.spice: scripts/bias_dac_netlist.py
 # drawn core, pa_output and bias_dac
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
+	$(PYTHON_EXE) layout/bias_dac_draft.py build/gds
+
+# magic's per-finger extraction of the drawn cells, merged into multi-finger devices for the amplifier's benches
+extracted: layout
+	$(SIGNOFF) extract signoff/pa_output.toml pa_output
+	$(SIGNOFF) extract signoff/bias_dac.toml bias_dac
+	for cell in pa_output bias_dac; do \
+		python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 test:
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py' -v
 
 # block benches at the crossings of the specification's ranges, outside the sign-off run
-crossings: rtl netlist layout
+crossings: rtl netlist extracted
 	python3 scripts/crossings.py
 
-system: rtl
+# ac at ff_cold with the printed poly gate resistances in series at the gates, which the extraction leaves out,
+# in a copy of the project whose drawn cells are their merged extractions; recorded, outside the sign-off run
+gate-resistance: rtl netlist extracted
+	rm -rf build/gate_resistance && mkdir -p build/gate_resistance/build
+	git ls-files | rsync -a --files-from=- . build/gate_resistance/
+	cp -r build/pa_cal.vvp build/netlist build/gate_resistance/build/
+	cp build/merged/bias_dac.spice build/gate_resistance/circuit/bias_dac.spice
+	cp build/merged/pa_output.spice build/gate_resistance/circuit/pa_output.spice
+	cd build/gate_resistance && $(SIGNOFF) sim signoff/pa.toml ac --corner ff_cold --schematic --out build/without
+	python3 scripts/gate_resistance.py build/gds/gate_resistance.txt build/merged/pa_output.spice \
+		build/gate_resistance/circuit/pa_output.spice
+	cd build/gate_resistance && $(SIGNOFF) sim signoff/pa.toml ac --corner ff_cold --schematic --out build/with
+
+system: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
 
-check: rtl netlist layout test
+check: rtl netlist extracted test
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
