@@ -101,6 +101,14 @@ Second analysis after the co-simulation
     An ``op`` or ``reset`` after the transient restarts the co-simulated logic, which Icarus refuses, so the
     operating-point search of the ``cal`` testbench runs inside the transient, after ``done``, with the run paused.
 
+Comparator offset testbench
+    A free-running 8 MHz clock left the kickback on the 20 kohm ``ref`` node unsettled at each strobe and moved the
+    offset by 0.19 mV at tt (-0.22 against -0.03 mV). The ``comparator_offset`` testbench strobes once in every
+    eight cycles, as the logic does. Its 1 ns time step agrees with steps of 0.2 to 2 ns, while 5 ns moved the
+    result and 10 ns gave an invalid strobe. Ten samples each at ss_hot, ff_cold and ff_hot, run once outside the
+    sign-off run, gave sigma of 2.18, 2.24 and 2.37 mV. The mean and 3 sigma at ff_hot, -1.64 to +1.92% of the
+    sense drop, are a little wider than at the row's two corners and still within the limit.
+
 Bias network
 ------------
 
@@ -134,6 +142,48 @@ Reference node settling after power-up
     constant of 230 to 290 ns. It needs 0.9 to 1.7 us after the supplies to come within a quarter step. The logic
     takes its first decision 18 cycles (2.25 us) after ``en``, so ``en`` raised as the supplies reach their range is
     still safe. The ``cal_fast`` run covers this case.
+
+Drawn core
+----------
+
+Gate-bar and drain contacts off their layers
+    The first ``pa_output`` drawing had gate-bar contacts too close to the edge of their li1 and end-drain contacts
+    with no li1 under them. The contacts are now inset by 100 nm, and a bottom li1 strip reaches the island ends.
+    A via also sat too close to the end of a link line, which was lengthened.
+
+Gate stopper under Magic's minimum width
+    Magic takes 80 nm off each end of a res_high_po body for its heads and wants 0.35 um left, so a 0.5 um body
+    read as too narrow. The stopper is forty units of 5.73 by 0.685 um (2.76 ohm, the value of the first cut).
+
+One net for each drain column
+    Each thin drain column of ``pa_output`` extracted as a net of its own, while the schematic has one ``mid_out``
+    and one ``mid_rep``. Second-metal straps now join each mid net across the row.
+
+DAC switch contacts and finger order
+    Contacts sat 0.06 um from the ends of li1 strips that stop at the diffusion edge on the short switch fingers
+    (rule li.5), and a 0.08 um margin fixed it. The multi-finger switches of bits 4 and 5 first gave the dump
+    fingers drains on ``vbias``, which LVS refused, so the fingers now pair around shared unit drains. A feed via
+    of the 5 kohm resistor landed 0.03 um from a ``vbias`` via of bit 1 (rule via2.2), and the script now picks a
+    free spot and stops when none is 0.6 um clear.
+
+Code loop of the DAC step testbench
+    The first ``dac_step`` deck kept its loop state in vectors, which ngspice loses when each ``op`` starts a new
+    plot. The loop now keeps its state in control variables.
+
+Extracted core too slow to simulate
+    With both cells extracted finger by finger, one ``power`` run at tt took 364 s of CPU and one ``cal`` run 277 s,
+    against 48 s and 35 s on the schematic (``signoff sim`` at tt, timed before anything else was added). The 45
+    ``cal`` runs of a whole run alone would have taken 208 CPU-minutes. Magic writes every finger as a device, 223
+    in ``bias_dac`` (60 of them dummies with every pin on vdd) and about 180 in ``pa_output``.
+    ``scripts/merge_fingers.py`` now writes each transistor's parallel fingers as one multi-finger device, keeps
+    every capacitor and resistor, and drops the shorted dummies. The kit's mismatch term scales with the total
+    width of an instance, so a merged bit draws the same spread as its units. The same runs then took 25 s and 21
+    s, and the DC figures of ``cal`` matched the per-finger netlist to five digits.
+
+Resistor units merged with m
+    The first merge wrote the forty stopper units as one kit resistor with m=40. ngspice's m on the kit's
+    fixed-width resistor wrapper does not reach the element inside it, so the stopper read 110 ohm and the gain fell
+    from 20.3 to 13.2 dB (``ac`` at tt). Resistors now stay as drawn.
 
 Calibration testbench
 ---------------------
