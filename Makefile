@@ -24,7 +24,6 @@ build/netlist/bias_dac.spice: scripts/bias_dac_netlist.py
 # drawn core, pa_output and bias_dac
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
-	$(PYTHON_EXE) layout/bias_dac_draft.py build/gds
 
 # magic's per-finger extraction of the drawn cells, merged into multi-finger devices for the amplifier's benches
 extracted: layout

@@ -7,7 +7,7 @@ import klayout.db as db
 
 # gds numbers from sky130A_mr.drc and sky130A.tech
 LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "polyres": (66, 13),
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "polyres": (66, 13),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "hvi": (75, 20),
@@ -26,10 +26,18 @@ FINGER_W_MIN = 420
 SD_MIN = 290          # licon plus 60 to the gate on each side
 END_CAP = 200         # poly past diffusion up to the gate bar
 BAR = 330             # gate bar height, licon with 80 on both sides
+HEAD_LICON = 235      # licon of a one-gate head to its diffusion, as poly licon to p+ diffusion needs
+HEAD_GAP = HEAD_LICON - 80
+POLY_END = 130        # poly past diffusion at a gate's bare end
 IMPLANT = 125         # nsdm or psdm past diffusion or tap
 RING = 340            # tap ring width
 ISLAND_GAP = 400      # between thick diffusion islands
 HVNTM = 185
+NWELL_ENCLOSE = 180
+NWELL_SPACE = 1270
+DIFF_SPACE = 270
+MET2_SPACE = 140
+LATCHUP_REACH = 15000
 POLY_SHEET = 48.2     # ohm per square, magic's extraction value
 
 HRPOLY_W = 5730
@@ -94,28 +102,49 @@ def cuts(drawing, layer, x0, y0, x1, y1, pitch=None):
     half = size // 2
     xs = cut_positions(x0, x1, size, space)
     ys = cut_positions(y0, y1, size, space)
+    if not xs or not ys:
+        raise LayoutError(f"no {layer} fits in ({x0}, {y0}, {x1}, {y1})")
     for x in xs:
         for y in ys:
             drawing.box(layer, x - half, y - half, x + half, y + half)
     return len(xs) * len(ys)
 
 
-VIA_STEPS = [("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
-VIA_ENCLOSURE = {"via1": (55, 55), "via2": (40, 65), "via3": (60, 65)}
+VIA_STEPS = [("li", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
+VIA_ENCLOSURE = {"mcon": (0, 30), "via1": (55, 55), "via2": (40, 65), "via3": (60, 65)}
 
 
-def via_stack(drawing, x0, y0, x1, y1, bottom, top):
-    """Vias from metal bottom up to metal top inside the box, with each metal drawn over the box."""
+def via_steps(bottom, top):
     names = [step[0] for step in VIA_STEPS] + ["met4"]
     low, high = names.index(bottom), names.index(top)
     if high <= low:
         raise LayoutError(f"no via from {bottom} to {top}")
-    for lower, cut, upper in VIA_STEPS[low:high]:
-        inner = max(VIA_ENCLOSURE[cut]) + 30
+    return VIA_STEPS[low:high]
+
+
+def via_inset(cut):
+    return max(VIA_ENCLOSURE[cut]) + 30
+
+
+def via_stack(drawing, x0, y0, x1, y1, bottom, top):
+    """Vias from metal bottom up to metal top inside the box, with each metal drawn over the box."""
+    for lower, cut, upper in via_steps(bottom, top):
+        inner = via_inset(cut)
         drawing.box(lower, x0, y0, x1, y1)
         drawing.box(upper, x0, y0, x1, y1)
-        if not cuts(drawing, cut, x0 + inner, y0 + inner, x1 - inner, y1 - inner):
-            raise LayoutError(f"{cut} does not fit in ({x0}, {y0}, {x1}, {y1})")
+        cuts(drawing, cut, x0 + inner, y0 + inner, x1 - inner, y1 - inner)
+
+
+def via_pad(cut):
+    """Side of the smallest square that via_stack fills with one cut."""
+    return CUT[cut] + 2 * via_inset(cut)
+
+
+def via(drawing, x, y, bottom, top):
+    """One cut of each via from bottom up to top, centred on x y, each on its smallest pad."""
+    for lower, cut, upper in via_steps(bottom, top):
+        half = via_pad(cut) // 2
+        via_stack(drawing, x - half, y - half, x + half, y + half, lower, upper)
 
 
 # device primitives
@@ -161,21 +190,25 @@ def source_segments(drawing, x, y0, y1, stacks, licons, clearance):
         cuts(drawing, "mcon", x - 85, inner[0], x + 85, inner[1])
 
 
-def gate_bar(drawing, x0, x1, edge, side, metal=False, li_span=None):
-    """Poly bar joining gate ends beyond a diffusion edge, contacted to an li strip; side is +1 above, -1 below."""
+def gate_bar(drawing, x0, x1, edge, side, metal=False, li_span=None, gap=END_CAP, contacts=None):
+    """Poly bar joining gate ends beyond a diffusion edge, contacted to an li strip; side is +1 above, -1 below.
+
+    The bar starts gap beyond the edge, and its licons fill contacts (x0, x1) when given.
+    """
     def span(near, far):
         return sorted((edge + side * near, edge + side * far))
 
-    low, high = span(END_CAP, END_CAP + BAR)
+    low, high = span(gap, gap + BAR)
     drawing.box("poly", x0, low, x1, high)
-    licon_low, licon_high = span(END_CAP + 80, END_CAP + 250)
-    cuts(drawing, "licon", x0 + 100, licon_low, x1 - 100, licon_high)
-    li_low, li_high = span(END_CAP + 50, END_CAP + 280)
+    licon_low, licon_high = span(gap + 80, gap + 250)
+    licon_x0, licon_x1 = contacts or (x0 + 100, x1 - 100)
+    cuts(drawing, "licon", licon_x0, licon_low, licon_x1, licon_high)
+    li_low, li_high = span(gap + 50, gap + 280)
     li_x0, li_x1 = li_span or (x0, x1)
     drawing.box("li", li_x0, li_low, li_x1, li_high)
     if metal:
         cuts(drawing, "mcon", x0 + 60, licon_low, x1 - 60, licon_high)
-        met_low, met_high = span(END_CAP + 20, END_CAP + 310)
+        met_low, met_high = span(gap + 20, gap + 310)
         drawing.box("met1", x0, met_low, x1, met_high)
     return licon_low, licon_high
 
@@ -186,9 +219,87 @@ def gate_fingers(drawing, xs, length, y0, y1):
         drawing.box("poly", x, y0 - END_CAP, x + length, y1 + END_CAP)
 
 
-def npc_strip(drawing, x0, x1, edge, side):
-    low, high = sorted((edge + side * (END_CAP - 20), edge + side * (END_CAP + BAR + 20)))
+def npc_strip(drawing, x0, x1, edge, side, gap=END_CAP):
+    low, high = sorted((edge + side * (gap - 20), edge + side * (gap + BAR + 20)))
     drawing.box("npc", x0, low, x1, high)
+
+
+def sd_column(drawing, x, y0, y1, met1_low=None, met1_high=None, li_high=None):
+    """Contacted source or drain strip under a met1 column; the met1 may run on past y0 or y1, the li up to li_high."""
+    sd_contact(drawing, x, y0, y1)
+    if li_high is not None:
+        drawing.box("li", x - 85, y1 - 20, x + 85, li_high)
+    low = y0 if met1_low is None else min(met1_low, y0)
+    high = y1 if met1_high is None else max(met1_high, y1)
+    drawing.box("met1", x - 130, low, x + 130, high)
+
+
+def gate_head(drawing, x0, x1, edge, side, span=None):
+    """Contact head on one gate beyond a diffusion edge, at least a licon wide, its licons across span."""
+    centre = (x0 + x1) // 2
+    half = max(x1 - x0, CUT["licon"] + 100) // 2
+    reach = (span or 2 * half) // 2 - 50
+    places = cut_positions(centre - reach, centre + reach, CUT["licon"], CUT_SPACE["licon"])
+    if not places:
+        raise LayoutError(f"no licon fits on the gate head at x {centre} nm")
+    first, last = places[0] - CUT["licon"] // 2, places[-1] + CUT["licon"] // 2
+    gate_bar(drawing, centre - half, centre + half, edge, side, li_span=(first - 80, last + 80), gap=HEAD_GAP,
+             contacts=(centre - reach, centre + reach))
+    npc_strip(drawing, first - 100, last + 100, edge, side, gap=HEAD_GAP)
+
+
+def mos_row(drawing, kind, x0, y0, finger_w, length, sd, heads):
+    """One diffusion of len(heads) fingers, each gate with its head "top", "bottom" or None.
+
+    Returns the x of every source or drain column and the span of every gate.
+    """
+    for name, value in (("finger width", finger_w), ("gate length", length), ("source or drain width", sd)):
+        on_grid(value, f"{kind}fet {name}")
+    if sd < SD_MIN:
+        raise LayoutError(f"source or drain width {sd} nm cannot hold a contact")
+    count = len(heads)
+    width = count * length + (count + 1) * sd
+    y1 = y0 + finger_w
+    drawing.box("diff", x0, y0, x0 + width, y1)
+    implant = "psdm" if kind == "p" else "nsdm"
+    drawing.box(implant, x0 - IMPLANT, y0 - IMPLANT, x0 + width + IMPLANT, y1 + IMPLANT)
+    columns = [x0 + sd // 2 + index * (sd + length) for index in range(count + 1)]
+    spans = []
+    for index, head in enumerate(heads):
+        gx0 = x0 + sd + index * (sd + length)
+        gx1 = gx0 + length
+        spans.append((gx0, gx1))
+        low, high = y0 - POLY_END, y1 + POLY_END
+        if head == "top":
+            gate_head(drawing, gx0, gx1, y1, +1)
+            high = y1 + HEAD_LICON
+        elif head == "bottom":
+            gate_head(drawing, gx0, gx1, y0, -1)
+            low = y0 - HEAD_LICON
+        drawing.box("poly", gx0, low, gx1, high)
+    return {"columns": columns, "gates": spans, "x0": x0, "x1": x0 + width, "y0": y0, "y1": y1}
+
+
+# taps
+
+def tap_cuts(x0, y0, x1, y1):
+    """Where a strip's contacts go: 120 in from its ends and 60 in from its sides."""
+    if x1 - x0 >= y1 - y0:
+        return x0 + 120, y0 + 60, x1 - 120, y1 - 60
+    return x0 + 60, y0 + 120, x1 - 60, y1 - 120
+
+
+def tap_strip(drawing, kind, x0, y0, x1, y1, metal=True, contacts=None):
+    """Tap of kind n or p with its implant, li, licons and, with metal, met1 and mcons; contacts are the cut boxes."""
+    drawing.box("tap", x0, y0, x1, y1)
+    drawing.box("nsdm" if kind == "n" else "psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    drawing.box("li", x0, y0, x1, y1)
+    if metal:
+        drawing.box("met1", x0, y0, x1, y1)
+    for box in contacts or [tap_cuts(x0, y0, x1, y1)]:
+        cuts(drawing, "licon", *box)
+        if metal:
+            cuts(drawing, "mcon", *box)
 
 
 def tap_ring(drawing, x0, y0, x1, y1, metal_sides="lrbt"):
@@ -198,18 +309,10 @@ def tap_ring(drawing, x0, y0, x1, y1, metal_sides="lrbt"):
         "l": (x0, y0, x0 + RING, y1), "r": (x1 - RING, y0, x1, y1),
     }
     for name, (a, b, c, d) in sides.items():
-        drawing.box("tap", a, b, c, d)
-        drawing.box("li", a, b, c, d)
         # the bottom and top cuts stop short of the side columns so that corners keep their spacing
         inset = RING + 120 if name in "bt" else 0
-        cuts(drawing, "licon", a + 85 + inset, b + 85, c - 85 - inset, d - 85)
-        if name in metal_sides:
-            drawing.box("met1", a, b, c, d)
-            cuts(drawing, "mcon", a + 85 + inset, b + 85, c - 85 - inset, d - 85)
-    drawing.box("psdm", x0 - IMPLANT, y0 - IMPLANT, x0 + RING + IMPLANT, y1 + IMPLANT)
-    drawing.box("psdm", x1 - RING - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-    drawing.box("psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y0 + RING + IMPLANT)
-    drawing.box("psdm", x0 - IMPLANT, y1 - RING - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+        tap_strip(drawing, "p", a, b, c, d, metal=name in metal_sides,
+                  contacts=[(a + 85 + inset, b + 85, c - 85 - inset, d - 85)])
 
 
 def mim(drawing, x0, y0, width, length, margin=1000):
@@ -222,17 +325,17 @@ def mim(drawing, x0, y0, width, length, margin=1000):
     return x1, y1
 
 
-def hrpoly_unit(drawing, x0, y0, length):
-    """One res_high_po of width 5.73 um, body from y0 + head to y0 + head + length; returns the two head boxes."""
-    x1 = x0 + HRPOLY_W
+def hrpoly_unit(drawing, x0, y0, length, width=HRPOLY_W):
+    """One res_high_po, 5.73 um wide unless told, body from y0 + head to y0 + head + length; returns the head boxes."""
+    x1 = x0 + width
     body0, body1 = y0 + HRPOLY_HEAD, y0 + HRPOLY_HEAD + length
     top = body1 + HRPOLY_HEAD
     drawing.box("poly", x0, y0, x1, top)
     drawing.box("polyres", x0, body0, x1, body1)
     heads = [(y0, body0, -1), (body1, top, +1)]
     slot_w, slot_l = HRPOLY_SLOT
-    count = (HRPOLY_W - 2 * 315 - slot_w) // HRPOLY_SLOT_PITCH + 1
-    first = x0 + (HRPOLY_W - (count - 1) * HRPOLY_SLOT_PITCH - slot_w) // 2
+    count = (width - 2 * 315 - slot_w) // HRPOLY_SLOT_PITCH + 1
+    first = x0 + (width - (count - 1) * HRPOLY_SLOT_PITCH - slot_w) // 2
     boxes = []
     for low, high, outward in heads:
         near = body0 if outward < 0 else body1
@@ -248,6 +351,13 @@ def hrpoly_unit(drawing, x0, y0, length):
         cuts(drawing, "mcon", x0 + 100, inner[0], x1 - 100, inner[1])
         boxes.append((x0, low, x1, high))
     return boxes
+
+
+def hrpoly_marks(drawing, x0, y0, x1, y1):
+    """rpm, psdm and npc over the resistor poly within x0 y0 x1 y1."""
+    drawing.box("rpm", x0 - 200, y0 - 200, x1 + 200, y1 + 200)
+    drawing.box("psdm", x0 - 200, y0 - 200, x1 + 200, y1 + 200)
+    drawing.box("npc", x0 - 100, y0 - 100, x1 + 100, y1 + 100)
 
 
 def hrpoly_ohms(length_um, count, width_um=HRPOLY_W / 1000):
@@ -677,9 +787,7 @@ def draw_pa_output(layout, plan, report=print):
                 heads.setdefault(boundary, []).append(box)
             placed += 1
     array = (sx0, sy0, sx0 + columns * col_pitch - 600, sy0 + rows_needed * row_pitch - 600)
-    drawing.box("rpm", array[0] - 200, array[1] - 200, array[2] + 200, array[3] + 200)
-    drawing.box("psdm", array[0] - 200, array[1] - 200, array[2] + 200, array[3] + 200)
-    drawing.box("npc", array[0] - 100, array[1] - 100, array[2] + 100, array[3] + 100)
+    hrpoly_marks(drawing, *array)
     gout_spine = sx0 - 2000
     gate_spine = right_link
     for boundary, boxes in heads.items():
@@ -722,27 +830,477 @@ def draw_pa_output(layout, plan, report=print):
     return cell, {name: one / count for name, (one, count) in resistances.items()}
 
 
-def build(folder, plan=None, report=print):
+# bias_dac
+
+TAP_W = 290
+
+# drain tracks over each unit row, from the row's lower diffusion edge
+TRACK_SLOTS = {"unit_drain0": 700, "unit_drain1": 1300, "unit_drain2": 1900, "vbias": 2500,
+               "unit_drain3": 3100, "unit_drain4": 3700, "unit_drain5": 4300}
+TRACK_W = 260
+
+
+@dataclasses.dataclass
+class DacPlan:
+    rows: int = 5                    # active units, without the dummy ring
+    columns: int = 23
+    pedestal: int = 52
+    bits: int = 6
+    unit_w: int = 5000
+    unit_l: int = 2000
+    unit_sd: int = 290
+    unit_pitch: int = 3000
+    unit_gap: int = 1400             # between unit rows, holding an n-tap rung
+    switch_w: int = 500              # for each unit the switch steers
+    switch_w_min: int = 420
+    switch_finger_max: int = 4000
+    short_l: int = 150
+    short_sd: int = 360
+    inverter_n_w: int = 420
+    inverter_p_w: int = 840
+    master_w: int = 10000
+    master_fingers: int = 2
+    mim_side: int = 50000
+    feed_w: int = 1000
+    feed_l: int = 14200
+
+
+def check_dac_plan(dac):
+    for field in dataclasses.fields(dac):
+        if field.name not in ("rows", "columns", "pedestal", "bits", "master_fingers"):
+            on_grid(getattr(dac, field.name), field.name)
+    if dac.feed_l < HRPOLY_L_MIN:
+        raise LayoutError(f"feed body length {dac.feed_l} nm is under {HRPOLY_L_MIN} nm")
+    if dac.mim_side < 2000:
+        raise LayoutError(f"mim side {dac.mim_side} nm is too small for its vias")
+
+
+def unit_roles(dac):
+    """Bit number or 'pedestal' for each active place, every bit point-symmetric about the centre."""
+    rows, columns, bits = dac.rows, dac.columns, dac.bits
+    if rows % 2 == 0 or columns % 2 == 0:
+        raise LayoutError(f"a {rows} x {columns} array has no centre unit for bit 0")
+    total = rows * columns
+    needed = dac.pedestal + 2 ** bits - 1
+    if needed != total:
+        raise LayoutError(f"{needed} units do not fill a {rows} x {columns} array")
+    centre = (rows // 2, columns // 2)
+    pairs = [divmod(index, columns) for index in range((total - 1) // 2)]
+    roles = {centre: 0}
+    free = list(range(len(pairs)))
+    for bit in range(bits - 1, 0, -1):
+        count = 2 ** (bit - 1)
+        chosen = [free[int((index + 0.5) * len(free) / count)] for index in range(count)]
+        for index in chosen:
+            row, column = pairs[index]
+            roles[(row, column)] = bit
+            roles[(rows - 1 - row, columns - 1 - column)] = bit
+            free.remove(index)
+    for index in free:
+        row, column = pairs[index]
+        roles[(row, column)] = "pedestal"
+        roles[(rows - 1 - row, columns - 1 - column)] = "pedestal"
+    return roles
+
+
+def drain_net(role):
+    return "vbias" if role == "pedestal" else f"unit_drain{role}"
+
+
+def tap_ladder(drawing, kind, left, right, bottom, top, rungs):
+    """Tap sides from bottom to top with a rung across at each (low, high)."""
+    tap_strip(drawing, kind, left, bottom, left + TAP_W, top)
+    tap_strip(drawing, kind, right - TAP_W, bottom, right, top)
+    for low, high in rungs:
+        tap_strip(drawing, kind, left, low, right, high, contacts=[tap_cuts(left + 310, low, right - 310, high)])
+
+
+def draw_array(drawing, dac, roles):
+    """Units with a ring of dummies in one n-well; returns where the buses and the vbp comb are."""
+    rows, columns = dac.rows, dac.columns
+    half = dac.unit_l // 2
+    diff_half = half + dac.unit_sd
+    column_offset = half + dac.unit_sd // 2
+    pitch_y = dac.unit_w + dac.unit_gap
+    if dac.unit_pitch < 2 * diff_half + DIFF_SPACE:
+        raise LayoutError(f"unit pitch {dac.unit_pitch} nm leaves less than {DIFF_SPACE} nm between units")
+    tap_low, tap_high = 650, 940
+    if dac.unit_gap - tap_high < DIFF_SPACE + POLY_END:
+        raise LayoutError(f"a {dac.unit_gap} nm gap between unit rows cannot hold the tap rung")
+    if dac.unit_w // 2 + tap_low > LATCHUP_REACH:
+        raise LayoutError(f"{dac.unit_w} nm units reach farther than {LATCHUP_REACH} nm from their taps")
+    slots = sorted(TRACK_SLOTS.values())
+    pad = via_pad("via1")
+    if min(b - a for a, b in zip(slots, slots[1:])) < pad + MET2_SPACE:
+        raise LayoutError("drain tracks closer than their via pads allow")
+    if slots[0] < pad or slots[-1] > dac.unit_w - pad:
+        raise LayoutError(f"drain tracks do not fit over {dac.unit_w} nm units")
+    xs = [column * dac.unit_pitch for column in range(columns + 2)]
+    ys = [row * pitch_y for row in range(rows + 2)]
+    left = xs[0] - diff_half - 500 - TAP_W
+    right = xs[-1] + diff_half + 500 + TAP_W
+    bottom = -500 - TAP_W
+    top = ys[-1] + dac.unit_w + tap_high
+
+    # well and its ladder of taps
+    drawing.box("nwell", left - NWELL_ENCLOSE, bottom - NWELL_ENCLOSE, right + NWELL_ENCLOSE, top + NWELL_ENCLOSE)
+    rungs = [(bottom, bottom + TAP_W)] + [(y + dac.unit_w + tap_low, y + dac.unit_w + tap_high) for y in ys]
+    tap_ladder(drawing, "n", left, right, bottom, top, rungs)
+
+    # units
+    gate_y = dac.unit_w + HEAD_LICON + CUT["licon"] // 2
+    vias = {}
+    for row, y0 in enumerate(ys):
+        y1 = y0 + dac.unit_w
+        drawing.box("psdm", xs[0] - diff_half - IMPLANT, y0 - IMPLANT, xs[-1] + diff_half + IMPLANT, y1 + IMPLANT)
+        for column, xc in enumerate(xs):
+            active = 0 < row <= rows and 0 < column <= columns
+            role = roles[(row - 1, column - 1)] if active else "dummy"
+            drawing.box("diff", xc - diff_half, y0, xc + diff_half, y1)
+            drawing.box("poly", xc - half, y0 - POLY_END, xc + half, y1 + HEAD_LICON)
+            gate_head(drawing, xc - half, xc + half, y1, +1, span=1200)
+            reach = y1 + tap_low + 50
+            sd_column(drawing, xc - column_offset, y0, y1, met1_high=y1 + tap_high, li_high=reach)
+            sd_column(drawing, xc + column_offset, y0, y1, li_high=reach if role == "dummy" else None)
+            if role == "dummy":
+                drawing.box("li", xc - 200, y0 + gate_y, xc + 200, reach)
+                continue
+            via(drawing, xc, y0 + gate_y, "li", "met2")
+            net = drain_net(role)
+            via(drawing, xc + column_offset, y0 + TRACK_SLOTS[net], "met1", "met2")
+            vias.setdefault((row, net), []).append(xc + column_offset)
+
+    # vbp comb on the left
+    comb_x = left - 1000
+    gate_rows = [ys[row] + gate_y for row in range(1, rows + 1)]
+    last_gate = xs[columns]
+    for y in gate_rows:
+        drawing.box("met2", comb_x - 250, y - 130, last_gate + 165, y + 130)
+    drawing.box("met2", comb_x - 250, gate_rows[0] - 130, comb_x + 250, gate_rows[-1] + 130)
+
+    # drain tracks to the buses on the right
+    nets = ["vbias"] + [f"unit_drain{bit}" for bit in range(dac.bits)]
+    buses = {net: right + 1000 + index * 900 for index, net in enumerate(nets)}
+    reach = {}
+    for (row, net), places in vias.items():
+        y = ys[row] + TRACK_SLOTS[net]
+        drawing.box("met2", min(places) - 130, y - TRACK_W // 2, buses[net] + 140, y + TRACK_W // 2)
+        via(drawing, buses[net], y, "met2", "met3")
+        reach.setdefault(net, []).append(y)
+    return {"left": left, "right": right, "bottom": bottom, "top": top, "buses": buses, "bus_reach": reach,
+            "comb": (comb_x, gate_rows[0], gate_rows[-1]), "xs": xs, "ys": ys}
+
+
+def free_place(candidates, taken, clearance):
+    """The candidate farthest from every taken place; fails below the clearance."""
+    best = max(candidates, key=lambda place: min(abs(place - other) for other in taken))
+    if min(abs(best - other) for other in taken) < clearance:
+        raise LayoutError(f"no place keeps {clearance} nm from the vias already on the bus")
+    return best
+
+
+# switches, inverters and master
+
+def switch_size(dac, bit):
+    width = max(dac.switch_w_min, dac.switch_w * 2 ** bit)
+    fingers = -(-width // dac.switch_finger_max)
+    finger, rest = divmod(width, fingers)
+    if rest or finger % GRID:
+        raise LayoutError(f"bit {bit} switch finger of {width / fingers:g} nm is off the {GRID} nm grid")
+    return width, fingers, finger
+
+
+def switch_nets(fingers):
+    """Nets of each diffusion, then which gates steer; one finger shares the unit drain in the middle."""
+    if fingers == 1:
+        return ["vbias", "unit_drain", "vss"], ["steer", "dump"]
+    if fingers % 2:
+        raise LayoutError(f"{fingers} switch fingers cannot share their unit drains in pairs")
+    nets = []
+    for drain in ["vbias"] * (fingers // 2) + ["vss"] * (fingers // 2):
+        nets += ["unit_drain", drain]
+    return nets + ["unit_drain"], ["steer"] * fingers + ["dump"] * fingers
+
+
+def draw_switch_band(drawing, dac, bit, x_tie, x_island, y_line, x_pad, buses):
+    """One bit's steering and dump pfets in their own n-well below the p-tap line at y_line."""
+    width, fingers, finger = switch_size(dac, bit)
+    nets, roles = switch_nets(fingers)
+    top = y_line - 1600
+    bottom = top - finger
+    heads = ["top" if role == "steer" else "bottom" for role in roles]
+    row = mos_row(drawing, "p", x_island, bottom, finger, dac.short_l, dac.short_sd, heads)
+    y_drain = top + 750
+    y_bias = top + 1250
+    y_tap = bottom - 1100
+    half = via_pad("via1") // 2
+    for x, net in zip(row["columns"], nets):
+        if net == "unit_drain":
+            sd_column(drawing, x, bottom, top, met1_high=y_drain + half)
+            via(drawing, x, y_drain, "met1", "met2")
+        elif net == "vbias":
+            sd_column(drawing, x, bottom, top, met1_high=y_bias + half)
+            via(drawing, x, y_bias, "met1", "met2")
+        else:
+            sd_column(drawing, x, bottom, top, met1_low=y_tap + 100)
+
+    # body tie to the unit drain
+    tie_top = bottom + max(finger, 410)
+    tap_strip(drawing, "n", x_tie, bottom, x_tie + 410, tie_top)
+    x_tie_centre = x_tie + 205
+    drawing.box("met1", x_tie_centre - 130, bottom, x_tie_centre + 130, y_drain + half)
+    via(drawing, x_tie_centre, y_drain, "met1", "met2")
+    drawing.box("nwell", x_tie - NWELL_ENCLOSE, bottom - 650, row["x1"] + NWELL_ENCLOSE, top + 600)
+    well = (bottom - 650, top + 600)
+
+    # gate lines out to the right
+    lines = {}
+    for role, side, edge in (("steer", +1, top), ("dump", -1, bottom)):
+        spans = [span for span, which in zip(row["gates"], roles) if which == role]
+        low, high = sorted((edge + side * HEAD_LICON, edge + side * (HEAD_LICON + CUT["licon"])))
+        first = (spans[0][0] + spans[0][1]) // 2 - CUT["licon"] // 2
+        last = (spans[-1][0] + spans[-1][1]) // 2 + CUT["licon"] // 2
+        npc_strip(drawing, first - 100, last + 100, edge, side, gap=HEAD_GAP)
+        drawing.box("li", first - 80, low, x_pad + 85, high)
+        y = (low + high) // 2
+        via(drawing, x_pad, y, "li", "met2")
+        lines[role] = y
+
+    # unit drain and vbias lines to the buses
+    drain_columns = [x for x, net in zip(row["columns"], nets) if net == "unit_drain"]
+    bias_columns = [x for x, net in zip(row["columns"], nets) if net == "vbias"]
+    drain_bus = buses[f"unit_drain{bit}"]
+    drawing.box("met2", drain_bus - 140, y_drain - 130, max(drain_columns) + 130, y_drain + 130)
+    via(drawing, drain_bus, y_drain, "met2", "met3")
+    drawing.box("met2", buses["vbias"] - 140, y_bias - 130, max(bias_columns) + 130, y_bias + 130)
+    via(drawing, buses["vbias"], y_bias, "met2", "met3")
+    return {"select_n": lines["steer"], "select": lines["dump"], "tap_line": y_tap, "drain": y_drain,
+            "bias": y_bias, "x1": row["x1"], "well": well}
+
+
+def draw_inverter_pair(drawing, dac, x_out, rail_top):
+    """Buffer and driver inverters of one bit below the vss rail; returns the via stacks to land on."""
+    top = rail_top - TAP_W - 350
+    n_bottom = top - dac.inverter_n_w
+    p_top = n_bottom - 1200
+    p_bottom = p_top - dac.inverter_p_w
+    x0 = x_out - dac.short_sd // 2
+    n_row = mos_row(drawing, "n", x0, n_bottom, dac.inverter_n_w, dac.short_l, dac.short_sd, [None, None])
+    mos_row(drawing, "p", x0, p_bottom, dac.inverter_p_w, dac.short_l, dac.short_sd, [None, None])
+    out1, middle, out2 = n_row["columns"]
+    (g1x0, g1x1), (g2x0, g2x1) = n_row["gates"]
+    g1, g2 = (g1x0 + g1x1) // 2, (g2x0 + g2x1) // 2
+    drawing.box("poly", g1x0, p_top, g1x1, n_bottom)
+    drawing.box("poly", g2x0, p_top, g2x1, n_bottom)
+
+    # gate contacts at two heights in the gap
+    licon = CUT["licon"]
+    low = p_top + 250
+    high = p_top + 790
+    for centre, y in ((g1, low), (g2, high)):
+        drawing.box("poly", centre - 135, y - 80, centre + 135, y + licon + 80)
+        cuts(drawing, "licon", centre - 85, y, centre + 85, y + licon)
+    drawing.box("npc", g1 - 185, low - 100, g2 + 185, high + licon + 100)
+    drawing.box("li", g1 - 165, low, middle + 85, low + licon)
+    drawing.box("li", out1 - 85, high, g2 + 165, high + licon)
+    cuts(drawing, "mcon", out1 - 85, high, out1 + 85, high + licon)
+
+    # drains joined through the gap, sources to the rails
+    for x in (out1, out2):
+        sd_column(drawing, x, n_bottom, top, met1_low=p_bottom)
+        sd_column(drawing, x, p_bottom, p_top)
+    rail_bottom = p_bottom - 350 - TAP_W
+    sd_column(drawing, middle, n_bottom, top, met1_high=rail_top - 100)
+    sd_column(drawing, middle, p_bottom, p_top, met1_low=rail_bottom + 100)
+
+    # input up to met3
+    y_in = low + licon // 2
+    via(drawing, middle, y_in, "li", "met3")
+
+    # landings for the select lines
+    y_land = (n_bottom + top) // 2
+    for x, offset in ((out1, -250), (out2, +250)):
+        via(drawing, x, y_land, "met1", "met2")
+        via(drawing, x + offset, y_land, "met2", "met3")
+    return {"select_n": out1 - 250, "select": out2 + 250, "d": middle, "y_in": y_in, "y_land": y_land,
+            "x0": n_row["x0"], "x1": n_row["x1"], "n_top": top, "p_top": p_top, "p_bottom": p_bottom,
+            "rail": (rail_bottom, rail_bottom + TAP_W)}
+
+
+def draw_master(drawing, dac, x0, y_top):
+    """Diode-connected nfet fingers below y_top, gate joined to the drain in li."""
+    if dac.master_fingers != 2:
+        raise LayoutError("the master is drawn as two fingers around one drain")
+    finger = dac.master_w // dac.master_fingers
+    bottom = y_top - finger
+    row = mos_row(drawing, "n", x0, bottom, finger, dac.short_l, dac.short_sd, ["top", "top"])
+    source_a, drain, source_b = row["columns"]
+    near = y_top + HEAD_LICON
+    spans = row["gates"]
+    # the join covers the heads' li in full, so that no notch is left beside the drain column
+    drawing.box("li", (spans[0][0] + spans[0][1]) // 2 - 165, y_top + HEAD_GAP + 50,
+                (spans[1][0] + spans[1][1]) // 2 + 165, y_top + HEAD_GAP + 280)
+    npc_strip(drawing, spans[0][0] - 100, spans[1][1] + 100, y_top, +1, gap=HEAD_GAP)
+    y_tap = bottom - 350 - TAP_W
+    sd_column(drawing, drain, bottom, y_top, li_high=near + 50)
+    sd_column(drawing, source_a, bottom, y_top, met1_low=y_tap + 100)
+    sd_column(drawing, source_b, bottom, y_top, met1_low=y_tap + 100)
+    y_drain = bottom + finger // 2
+    via(drawing, drain, y_drain, "met1", "met2")
+    return {"drain": (drain, y_drain), "tap_line": (y_tap, y_tap + TAP_W), "x1": row["x1"]}
+
+
+def draw_bias_dac(layout, dac):
+    check_dac_plan(dac)
+    cell = layout.create_cell("bias_dac")
+    drawing = Drawing(layout, cell)
+    roles = unit_roles(dac)
+    array = draw_array(drawing, dac, roles)
+    buses = array["buses"]
+    reach = {net: list(ys) for net, ys in array["bus_reach"].items()}
+
+    # switch column below and right of the buses
+    left = max(buses.values()) + 1500
+    x_tie = left + 790
+    x_island = left + 1500
+    widest = max(switch_size(dac, bit)[1] for bit in range(dac.bits))
+    island_width = 2 * widest * dac.short_l + (2 * widest + 1) * dac.short_sd
+    x_pad = x_island + island_width + 450
+    right = x_pad + 600 + TAP_W
+    y_first = -1710
+    y_line = y_first
+    lines = [(y_line, y_line + TAP_W)]
+    bands = []
+    for bit in range(dac.bits):
+        band = draw_switch_band(drawing, dac, bit, x_tie, x_island, y_line, x_pad, buses)
+        if bands and bands[-1]["well"][0] - band["well"][1] < NWELL_SPACE:
+            raise LayoutError(f"the wells of bits {bit - 1} and {bit} are closer than {NWELL_SPACE} nm")
+        bands.append(band)
+        reach[f"unit_drain{bit}"].append(band["drain"])
+        reach["vbias"].append(band["bias"])
+        y_line = band["tap_line"]
+        lines.append((y_line, y_line + TAP_W))
+    column_bottom = y_line
+
+    # inverter row on the right, hanging from the last rung
+    rail_top = column_bottom + TAP_W
+    pairs = []
+    x_out = right + 1500
+    for bit in range(dac.bits):
+        pairs.append(draw_inverter_pair(drawing, dac, x_out, rail_top))
+        x_out += 2400
+    row_right = pairs[-1]["select"] + 600
+    tap_strip(drawing, "p", left, column_bottom, row_right, rail_top,
+              contacts=[tap_cuts(left + 310, column_bottom, right - 310, rail_top),
+                        tap_cuts(right + 20, column_bottom, row_right, rail_top)])
+    vdd_low, vdd_high = pairs[0]["rail"]
+    row_left = pairs[0]["select_n"] - 600
+    tap_strip(drawing, "n", row_left, vdd_low, row_right, vdd_high)
+    drawing.box("nwell", row_left - NWELL_ENCLOSE, vdd_low - NWELL_ENCLOSE, row_right + NWELL_ENCLOSE,
+                pairs[0]["n_top"] - dac.inverter_n_w - 600)
+    for bit, (band, pair) in enumerate(zip(bands, pairs)):
+        for net in ("select_n", "select"):
+            y = band[net]
+            drawing.box("met2", x_pad, y - 130, pair[net] + 140, y + 130)
+            via(drawing, pair[net], y, "met2", "met3")
+            drawing.box("met3", pair[net] - 170, pair["y_land"], pair[net] + 170, y)
+        bottom = vdd_low - 1000
+        drawing.box("met3", pair["d"] - 170, bottom, pair["d"] + 170, pair["y_in"])
+        drawing.label("met3", f"d{bit}", pair["d"], bottom + 200)
+
+    # master below the switch column
+    master = draw_master(drawing, dac, x_island, column_bottom - 700)
+    master_low, master_high = master["tap_line"]
+    tap_ladder(drawing, "p", left, right, master_low, y_first + TAP_W, lines[:-1] + [(master_low, master_high)])
+    x_drain, y_drain = master["drain"]
+    drawing.box("met2", buses["vbias"] - 140, y_drain - 130, x_drain + 130, y_drain + 130)
+    via(drawing, buses["vbias"], y_drain, "met2", "met3")
+    reach["vbias"].append(y_drain)
+
+    # vdd from the inverter row up to the array's ring
+    drawing.box("met1", row_right, vdd_low, row_right + 1500, vdd_high)
+    x_vdd = row_right + 1200
+    y_vdd = (vdd_low + vdd_high) // 2
+    y_ring = array["bottom"] + TAP_W // 2
+    via(drawing, x_vdd, y_vdd, "met1", "met3")
+    drawing.box("met3", x_vdd - 250, y_vdd, x_vdd + 250, y_ring)
+    via(drawing, x_vdd, y_ring, "met2", "met3")
+    drawing.box("met2", array["right"] - 300, y_ring - 130, x_vdd + 140, y_ring + 130)
+    via(drawing, array["right"] - TAP_W // 2, y_ring, "met1", "met2")
+
+    # feed resistor from vbias to g_out, left of the buses
+    x_feed = buses["vbias"] - 5000
+    feed_top = array["bottom"] - 5700
+    feed_x0 = x_feed - dac.feed_w // 2
+    feed_y0 = feed_top - dac.feed_l - HRPOLY_HEAD
+    heads = hrpoly_unit(drawing, feed_x0, feed_y0, dac.feed_l, width=dac.feed_w)
+    hrpoly_marks(drawing, feed_x0, feed_y0, feed_x0 + dac.feed_w, heads[1][3])
+    for x0, low, x1, high in heads:
+        drawing.box("met1", x0, low + 60, x1, high - 60)
+    (x_low, y_low), (x_high, y_high) = [((x0 + x1) // 2, (low + high) // 2) for x0, low, x1, high in heads]
+    y_feed = free_place([y_high - 700 + 50 * step for step in range(29)], reach["vbias"], 600)
+    via(drawing, x_high, y_feed, "met1", "met2")
+    drawing.box("met2", x_high, y_feed - 130, buses["vbias"], y_feed + 130)
+    via(drawing, buses["vbias"], y_feed, "met2", "met3")
+    reach["vbias"].append(y_feed)
+    drawing.label("met1", "g_out", x_low, y_low)
+
+    # decoupling mim under the array, top plate to vbias on met4, bottom plate to vss on met2
+    side = dac.mim_side
+    x0, y0 = x_feed - 10000 - side, feed_top - side
+    x1, y1 = mim(drawing, x0, y0, side, side, margin=200)
+    y_plate = (y0 + y1) // 2
+    drawing.box("met4", x1 - 1000, y_plate - 250, buses["vbias"] + 250, y_plate + 250)
+    via(drawing, buses["vbias"], y_plate, "met3", "met4")
+    reach["vbias"].append(y_plate)
+    y_ground = (master_low + master_high) // 2
+    if not y0 + 1000 < y_ground < y1 - 1000:
+        raise LayoutError("the mim does not reach the master's tap line")
+    drawing.box("met3", x1, y_ground - 1000, x1 + 2000, y_ground + 1000)
+    via_stack(drawing, x1 + 900, y_ground - 700, x1 + 1500, y_ground + 700, "met2", "met3")
+    drawing.box("met2", x1 + 900, y_ground - 130, left + 300, y_ground + 130)
+    via(drawing, left + TAP_W // 2, y_ground, "met1", "met2")
+
+    for net, x in buses.items():
+        ys = reach[net]
+        drawing.box("met3", x - 250, min(ys) - 250, x + 250, max(ys) + 250)
+
+    # ports
+    comb_x, comb_low, comb_high = array["comb"]
+    drawing.label("met2", "vbp", comb_x, (comb_low + comb_high) // 2)
+    drawing.label("met3", "vbias", buses["vbias"], (array["top"] + array["bottom"]) // 2)
+    drawing.label("met1", "vdd", array["left"] + TAP_W // 2, (array["top"] + array["bottom"]) // 2)
+    drawing.label("met1", "vss", left + TAP_W // 2, (y_first + master_low) // 2)
+    return cell
+
+
+CELLS = ("pa_output", "bias_dac")
+
+
+def build(folder, plan=None, report=print, dac=None):
     """Draw every cell into folder; nothing is written unless every cell was drawn."""
-    plan = plan or Plan()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    target = os.path.join(folder, "pa_output.gds")
+    targets = {name: os.path.join(folder, f"{name}.gds") for name in CELLS}
+    layouts = {name: db.Layout() for name in CELLS}
+    for layout in layouts.values():
+        layout.dbu = 0.001
     try:
-        cell, gate_ohms = draw_pa_output(layout, plan, report)
+        _, gate_ohms = draw_pa_output(layouts["pa_output"], plan or Plan(), report)
+        draw_bias_dac(layouts["bias_dac"], dac or DacPlan())
     except LayoutError:
-        # an earlier drawing must not stand in for the one that failed
-        if os.path.exists(target):
-            os.remove(target)
+        # an earlier drawing must not stand in for one that failed
+        for target in targets.values():
+            if os.path.exists(target):
+                os.remove(target)
         raise
     os.makedirs(folder, exist_ok=True)
-    partial = target + ".part"
-    layout.write(partial, db.SaveLayoutOptions())
-    os.replace(partial, target)
+    for name, layout in layouts.items():
+        partial = targets[name] + ".part"
+        layout.write(partial, db.SaveLayoutOptions())
+        os.replace(partial, targets[name])
     with open(os.path.join(folder, "gate_resistance.txt"), "w") as file:
         for name, ohms in gate_ohms.items():
             file.write(f"{name} = {ohms:.4f}\n")
-    return target
+    return targets
 
 
 def main(argv):

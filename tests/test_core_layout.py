@@ -20,7 +20,7 @@ class DrawnStress(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
-        path = core.build(cls.folder.name, report=quiet)
+        path = core.build(cls.folder.name, report=quiet)["pa_output"]
         layout = db.Layout()
         layout.read(path)
         top = layout.cell("pa_output")
@@ -100,7 +100,7 @@ class DrawnCascode(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
-        path = core.build(cls.folder.name, report=quiet)
+        path = core.build(cls.folder.name, report=quiet)["pa_output"]
         layout = db.Layout()
         layout.read(path)
         top = layout.cell("pa_output")

@@ -1,10 +1,19 @@
+import contextlib
+import dataclasses
 import importlib.util
+import io
+import os
 import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
+
+import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import core  # noqa: E402
 
 
 def load(name, path):
@@ -14,49 +23,50 @@ def load(name, path):
     return module
 
 
-draft = load("bias_dac_draft", "layout/bias_dac_draft.py")
 netlist = load("bias_dac_netlist", "scripts/bias_dac_netlist.py")
+PLAN = core.DacPlan()
 
 
 def drawn():
-    layout = draft.db.Layout()
+    layout = db.Layout()
     layout.dbu = 0.001
-    cell = draft.draw_bias_dac(layout)
+    cell = core.draw_bias_dac(layout, PLAN)
     return layout, cell
 
 
 class Placement(unittest.TestCase):
     def test_counts(self):
-        roles = draft.unit_roles()
-        for bit in range(draft.BITS):
+        roles = core.unit_roles(PLAN)
+        for bit in range(PLAN.bits):
             self.assertEqual(sum(1 for role in roles.values() if role == bit), 2 ** bit)
         self.assertEqual(sum(1 for role in roles.values() if role == "pedestal"), 52)
         self.assertEqual(len(roles), 115)
 
     def test_centroids_at_centre(self):
-        roles = draft.unit_roles()
-        centre_x = (draft.ACTIVE_COLUMNS - 1) / 2 * draft.UNIT_PITCH_X
-        centre_y = (draft.ACTIVE_ROWS - 1) / 2 * draft.UNIT_PITCH_Y
-        for role in list(range(draft.BITS)) + ["pedestal"]:
+        roles = core.unit_roles(PLAN)
+        pitch_x, pitch_y = PLAN.unit_pitch, PLAN.unit_w + PLAN.unit_gap
+        centre_x = (PLAN.columns - 1) / 2 * pitch_x
+        centre_y = (PLAN.rows - 1) / 2 * pitch_y
+        for role in list(range(PLAN.bits)) + ["pedestal"]:
             places = [place for place, which in roles.items() if which == role]
-            x = sum(column * draft.UNIT_PITCH_X for _, column in places) / len(places)
-            y = sum(row * draft.UNIT_PITCH_Y for row, _ in places) / len(places)
+            x = sum(column * pitch_x for _, column in places) / len(places)
+            y = sum(row * pitch_y for row, _ in places) / len(places)
             with self.subTest(role=role):
-                self.assertLess(abs(x - centre_x), draft.UNIT_PITCH_X / 2)
-                self.assertLess(abs(y - centre_y), draft.UNIT_PITCH_Y / 2)
+                self.assertLess(abs(x - centre_x), pitch_x / 2)
+                self.assertLess(abs(y - centre_y), pitch_y / 2)
 
     def test_bit0_at_centre(self):
-        roles = draft.unit_roles()
+        roles = core.unit_roles(PLAN)
         self.assertEqual(roles[(2, 11)], 0)
 
     def test_point_symmetric(self):
-        roles = draft.unit_roles()
+        roles = core.unit_roles(PLAN)
         for (row, column), role in roles.items():
-            self.assertEqual(roles[(draft.ACTIVE_ROWS - 1 - row, draft.ACTIVE_COLUMNS - 1 - column)], role)
+            self.assertEqual(roles[(PLAN.rows - 1 - row, PLAN.columns - 1 - column)], role)
 
     def test_drain_nets(self):
-        self.assertEqual(draft.drain_net("pedestal"), "vbias")
-        self.assertEqual(draft.drain_net(3), "unit_drain3")
+        self.assertEqual(core.drain_net("pedestal"), "vbias")
+        self.assertEqual(core.drain_net(3), "unit_drain3")
 
 
 class DrawnArray(unittest.TestCase):
@@ -65,25 +75,23 @@ class DrawnArray(unittest.TestCase):
         cls.layout, cls.cell = drawn()
 
     def region(self, layer):
-        index = self.layout.layer(*draft.LAYERS[layer])
-        return draft.db.Region(self.cell.begin_shapes_rec(index)).merged()
+        index = self.layout.layer(*core.LAYERS[layer])
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
 
     def test_dummy_ring_complete(self):
         diff = self.region("diff")
         via1 = self.region("via1")
-        half = draft.UNIT_LENGTH / 2 + draft.UNIT_SD
-        gate_y = draft.UNIT_WIDTH + draft.POLY_CONTACT_TO_PDIFF + draft.LICON / 2
-        rows, columns = draft.ACTIVE_ROWS + 2, draft.ACTIVE_COLUMNS + 2
+        half = PLAN.unit_l // 2 + PLAN.unit_sd
+        gate_y = PLAN.unit_w + core.HEAD_LICON + core.CUT["licon"] // 2
+        rows, columns = PLAN.rows + 2, PLAN.columns + 2
         dummies = 0
         for row in range(rows):
             for column in range(columns):
-                x = column * draft.UNIT_PITCH_X
-                y = row * draft.UNIT_PITCH_Y
-                unit = draft.db.Region(draft.db.Box(round((x - half) * 1000), round(y * 1000),
-                                                    round((x + half) * 1000), round((y + draft.UNIT_WIDTH) * 1000)))
+                x = column * PLAN.unit_pitch
+                y = row * (PLAN.unit_w + PLAN.unit_gap)
+                unit = db.Region(db.Box(x - half, y, x + half, y + PLAN.unit_w))
                 self.assertTrue((unit - diff).is_empty(), f"no unit at row {row}, column {column}")
-                gate = draft.db.Region(draft.db.Box(round(x * 1000) - 10, round((y + gate_y) * 1000) - 10,
-                                                    round(x * 1000) + 10, round((y + gate_y) * 1000) + 10))
+                gate = db.Region(db.Box(x - 10, y + gate_y - 10, x + 10, y + gate_y + 10))
                 ring = row in (0, rows - 1) or column in (0, columns - 1)
                 tied = not (gate & via1).is_empty()
                 with self.subTest(row=row, column=column):
@@ -93,7 +101,7 @@ class DrawnArray(unittest.TestCase):
 
     def test_ports_labelled(self):
         names = set()
-        for layer in draft.LABELS.values():
+        for layer in core.TEXT.values():
             for shape in self.cell.shapes(self.layout.layer(*layer)).each():
                 if shape.is_text():
                     names.add(shape.text_string)
@@ -102,91 +110,104 @@ class DrawnArray(unittest.TestCase):
 
 class Helpers(unittest.TestCase):
     def test_grid(self):
-        self.assertEqual(draft.nm(0.005), 5)
-        self.assertEqual(draft.nm(-1.29), -1290)
-        with self.assertRaises(draft.LayoutError):
-            draft.nm(0.0025)
-        self.assertAlmostEqual(draft.snap_down(0.0174), 0.015)
-        self.assertAlmostEqual(draft.snap_down(0.145), 0.145)
+        self.assertEqual(core.on_grid(5, "x"), 5)
+        self.assertEqual(core.on_grid(-1290, "x"), -1290)
+        for value in (2.5, 17):
+            with self.assertRaises(core.LayoutError):
+                core.on_grid(value, "x")
 
-    def test_cut_starts(self):
-        starts = draft.cut_starts(0.0, 1.0, 0.17, 0.17, 0.06)
-        self.assertEqual([round(x, 3) for x in starts], [0.075, 0.415, 0.755])
-        starts = draft.cut_starts(-1.0, 0.0, 0.17, 0.17, 0.06)
-        self.assertEqual([round(x, 3) for x in starts], [-0.925, -0.585, -0.245])
-        with self.assertRaises(draft.LayoutError):
-            draft.cut_starts(0.0, 0.2, 0.17, 0.17, 0.06)
+    def test_cut_positions_snap_down(self):
+        self.assertEqual(core.cut_positions(0, 1005, 170, 170), [160, 500, 840])
+        self.assertEqual(core.cut_positions(-1005, 0, 170, 170), [-845, -505, -165])
+
+    def test_cut_positions(self):
+        self.assertEqual(core.cut_positions(60, 940, 170, 170), [160, 500, 840])
+        self.assertEqual(core.cut_positions(-940, -60, 170, 170), [-840, -500, -160])
+        self.assertEqual(core.cut_positions(60, 140, 170, 170), [])
+        layout = db.Layout()
+        drawing = core.Drawing(layout, layout.create_cell("probe"))
+        with self.assertRaises(core.LayoutError):
+            core.cuts(drawing, "licon", 60, 0, 140, 1000)
 
     def test_switch_sizes(self):
-        expected = [(0.5, 1, 0.5), (1.0, 1, 1.0), (2.0, 1, 2.0), (4.0, 1, 4.0), (8.0, 2, 4.0), (16.0, 4, 4.0)]
-        self.assertEqual([draft.switch_size(bit) for bit in range(6)], expected)
+        expected = [(500, 1, 500), (1000, 1, 1000), (2000, 1, 2000), (4000, 1, 4000), (8000, 2, 4000),
+                    (16000, 4, 4000)]
+        self.assertEqual([core.switch_size(PLAN, bit) for bit in range(6)], expected)
 
     def test_switch_nets(self):
-        self.assertEqual(draft.switch_nets(1), (["vbias", "unit_drain", "vss"], ["steer", "dump"]))
-        nets, roles = draft.switch_nets(2)
+        self.assertEqual(core.switch_nets(1), (["vbias", "unit_drain", "vss"], ["steer", "dump"]))
+        nets, roles = core.switch_nets(2)
         self.assertEqual(nets, ["unit_drain", "vbias", "unit_drain", "vss", "unit_drain"])
         self.assertEqual(roles, ["steer", "steer", "dump", "dump"])
-        with self.assertRaises(draft.LayoutError):
-            draft.switch_nets(3)
+        with self.assertRaises(core.LayoutError):
+            core.switch_nets(3)
 
     def test_free_place_both_orders(self):
-        for taken in ([0.0, 2.0], [2.0, 0.0]):
-            for candidates in ([0.5, 1.2, 1.9], [1.9, 1.2, 0.5]):
+        for taken in ([0, 2000], [2000, 0]):
+            for candidates in ([500, 1200, 1900], [1900, 1200, 500]):
                 with self.subTest(taken=taken, candidates=candidates):
-                    self.assertEqual(draft.free_place(candidates, taken, 0.6), 1.2)
-        for candidates in ([0.1, 3.5], [3.5, 0.1]):
-            self.assertEqual(draft.free_place(candidates, [0.0, 2.0], 0.6), 3.5)
-        with self.assertRaises(draft.LayoutError):
-            draft.free_place([0.9, 1.1], [0.5, 1.5], 0.6)
+                    self.assertEqual(core.free_place(candidates, taken, 600), 1200)
+        for candidates in ([100, 3500], [3500, 100]):
+            self.assertEqual(core.free_place(candidates, [0, 2000], 600), 3500)
+        with self.assertRaises(core.LayoutError):
+            core.free_place([900, 1100], [500, 1500], 600)
+
+    def test_via_pads(self):
+        # the cut, its larger enclosure and 30 nm more on each side
+        self.assertEqual([core.via_pad(cut) for cut in ("mcon", "via1", "via2", "via3")], [290, 320, 390, 390])
 
     def test_junctions(self):
         self.assertEqual(netlist.junctions(5, 1, 0.29), "ad=1.45 as=1.45 pd=10.58 ps=10.58")
         self.assertEqual(netlist.junctions(10, 2, 0.36), "ad=1.8 as=3.6 pd=10.72 ps=21.44")
 
 
+def quiet(*args):
+    pass
+
+
 class BadInput(unittest.TestCase):
-    def build(self, **changes):
-        saved = {name: getattr(draft, name) for name in changes}
-        for name, value in changes.items():
-            setattr(draft, name, value)
-        try:
-            with tempfile.TemporaryDirectory() as folder:
-                argv = sys.argv
-                sys.argv = ["bias_dac_draft.py", folder]
-                try:
-                    with self.assertRaises(SystemExit) as caught:
-                        draft.main()
-                finally:
-                    sys.argv = argv
-                self.assertFalse((Path(folder) / "bias_dac.gds").exists())
-                return str(caught.exception)
-        finally:
-            for name, value in saved.items():
-                setattr(draft, name, value)
+    def refuse(self, **changes):
+        dac = dataclasses.replace(PLAN, **changes)
+        with tempfile.TemporaryDirectory() as folder:
+            for name in core.CELLS:
+                open(os.path.join(folder, f"{name}.gds"), "w").close()
+            with self.assertRaises(core.LayoutError) as caught:
+                core.build(folder, report=quiet, dac=dac)
+            self.assertFalse([name for name in os.listdir(folder) if name.endswith(".gds")])
+        return str(caught.exception)
 
     def test_unit_off_grid(self):
-        self.assertIn("grid", self.build(UNIT_WIDTH=5.0025))
+        self.assertIn("grid", self.refuse(unit_w=5002))
 
     def test_switch_finger_off_grid(self):
-        self.assertIn("grid", self.build(SWITCH_WIDTH_PER_UNIT=0.5025))
+        self.assertIn("grid", self.refuse(switch_w=502))
 
     def test_units_do_not_fit(self):
-        self.assertIn("do not fill", self.build(PEDESTAL_UNITS=50))
+        self.assertIn("do not fill", self.refuse(pedestal=50))
 
     def test_no_centre(self):
-        self.assertIn("no centre", self.build(ACTIVE_ROWS=4, ACTIVE_COLUMNS=28, PEDESTAL_UNITS=49))
+        self.assertIn("no centre", self.refuse(rows=4, columns=28, pedestal=49))
 
     def test_gap_too_small(self):
-        self.assertIn("tap rung", self.build(UNIT_GAP=1.2))
+        self.assertIn("tap rung", self.refuse(unit_gap=1200))
 
     def test_pitch_too_small(self):
-        self.assertIn("between units", self.build(UNIT_PITCH_X=2.8))
+        self.assertIn("between units", self.refuse(unit_pitch=2800))
 
     def test_mos_finger_off_grid(self):
-        layout = draft.db.Layout()
-        canvas = draft.Canvas(layout, layout.create_cell("probe"))
-        with self.assertRaises(draft.LayoutError):
-            draft.mos_row(canvas, "n", 0.0, 0.0, 0.4225, 0.15, 0.36, [None])
+        layout = db.Layout()
+        drawing = core.Drawing(layout, layout.create_cell("probe"))
+        with self.assertRaises(core.LayoutError):
+            core.mos_row(drawing, "n", 0, 0, 422, 150, 360, [None])
+
+    def test_command_exits_without_gds(self):
+        bad = dataclasses.replace(PLAN, pedestal=50)
+        with tempfile.TemporaryDirectory() as folder:
+            with mock.patch.object(core, "DacPlan", lambda: bad), contextlib.redirect_stdout(io.StringIO()):
+                with self.assertRaises(SystemExit) as caught:
+                    core.main(["core.py", folder])
+            self.assertIn("do not fill", str(caught.exception.code))
+            self.assertFalse(os.listdir(folder))
 
 
 if __name__ == "__main__":
