@@ -2,7 +2,6 @@
 """Runs each block's shortest bench at the crossings of the specification's ranges and judges every figure."""
 
 import argparse
-import concurrent.futures
 import csv
 import math
 import os
@@ -17,8 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/pa_crossings.toml"
 ROW_FILES = ["signoff/pa.limits.toml", "signoff/pa.toml"]
 BENCHES = ["ac", "power", "trim", "cal_fast", "comparator_offset"]
-# longest first, so that three workers finish together
-EXPECTED_SECONDS = {"power": 60, "cal_fast": 40, "comparator_offset": 15, "ac": 3, "trim": 3}
 MOST_AT_ONCE = 3
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*)$")
@@ -134,16 +131,25 @@ def summary_fault(stdout, bench, corner):
     return said
 
 
-def run_one(bench, corner, work, signoff):
-    out = work / bench / corner
-    command = [signoff, "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+def run_all(benches, corners, work, signoff, jobs):
+    """One signoff sim over every bench and crossing, so the drawn cells are extracted and matched once."""
+    command = [signoff, "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0", "-j", str(jobs),
+               "--out", str(work)]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        status, stdout = done.returncode, done.stdout + done.stderr
     except OSError as error:
-        return {"bench": bench, "corner": corner, "status": None, "stdout": str(error), "log": ""}
-    log = out / "spec" / bench / corner / "run.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    return {"bench": bench, "corner": corner, "status": done.returncode, "stdout": done.stdout + done.stderr, "log": text}
+        status, stdout = None, str(error)
+
+    # exit 1 means a missed row somewhere, which the judging below finds for itself
+    each = 0 if status in (0, 1) else status
+    runs = {}
+    for bench in benches:
+        for corner in corners:
+            log = work / "spec" / bench / corner / "run.log"
+            text = log.read_text(errors="replace") if log.is_file() else ""
+            runs[bench, corner] = {"bench": bench, "corner": corner, "status": each, "stdout": stdout, "log": text}
+    return status, runs
 
 
 def verdict(run, rows, extremes):
@@ -190,13 +196,8 @@ def main(argv=None):
     signoff = os.environ.get("SIGNOFF", "signoff")
 
     # run
-    jobs = sorted(((bench, corner) for bench in benches for corner in chosen), key=lambda job: -EXPECTED_SECONDS[job[0]])
-    runs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(args.jobs, MOST_AT_ONCE))) as pool:
-        futures = {pool.submit(run_one, bench, corner, work, signoff): (bench, corner) for bench, corner in jobs}
-        for future in concurrent.futures.as_completed(futures):
-            runs[futures[future]] = future.result()
-            print(f"{futures[future][0]} {futures[future][1]}: done", flush=True)
+    print(f"{len(benches)} benches at {len(chosen)} crossings, {max(1, min(args.jobs, MOST_AT_ONCE))} at once", flush=True)
+    status, runs = run_all(benches, chosen, work, signoff, max(1, min(args.jobs, MOST_AT_ONCE)))
 
     # judge
     table, bad = [], []
@@ -209,6 +210,9 @@ def main(argv=None):
                           corner["res"], result, "; ".join(findings), shown])
             if result != "met":
                 bad.append(f"{bench} {name}: {result}: {'; '.join(findings)}")
+
+    if status == 1 and not bad:
+        bad.append("signoff sim exited 1 with every row met at every crossing")
 
     # the folders and the number of workers leave the table as it is
     narrowed = (["--benches", args.benches] if benches != BENCHES else []) + (["--corners", args.corners] if args.corners else [])
