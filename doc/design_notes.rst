@@ -73,7 +73,9 @@ Driver Vgd margin against the drawn core
     supplies low, passives low). Without any feed from vdd, P1dB fell to 12.71 dBm at ss_hot. On the schematic
     with its wire estimates, ``power`` gave 1.788 V at ff_hot and a lowest P1dB of 14.29 dBm (ff_cold). These
     trials ran ``power`` and ``ac`` through ``signoff sim`` on a copy of the project, with the extra capacitors
-    and the sizes as parameters, and the crossings through the configuration of ``make crossings``.
+    and the sizes as parameters, and the crossings through the configuration of ``make crossings``. With both
+    cells drawn and extracted, the whole run of ``make check`` gave 1.818 V at ff_hot and a lowest P1dB of 14.58
+    dBm (ff_cold), and ``make crossings`` gave 1.924 V and 14.16 dBm at its worst crossings.
 
 Wide thick-oxide device without a model bin
     One nfet_g5v0d10v5 instance above about 1000 um found no model bin in plain ngspice, so the output cascode is two
@@ -169,6 +171,17 @@ DAC switch contacts and finger order
 Code loop of the DAC step testbench
     The first ``dac_step`` deck kept its loop state in vectors, which ngspice loses when each ``op`` starts a new
     plot. The loop now keeps its state in control variables.
+
+Negative drain resistance from the cascode's own wiring
+    The first drawing of ``pa_output`` put 208 fF between ``d_out`` and ``mid_out``, the sidewall coupling of the
+    cascode's neighbouring drain and source strips in li1 and first metal along all 1920 um. A common-gate device
+    with capacitance from drain to source and a capacitive source node has a negative drain conductance at high
+    frequency. \|S22\| rose above 1 from about 5 to 10 GHz and K fell to -1048 at tt (``ac`` on the extracted
+    netlist). An added capacitor of 60, 100 and 140 fF on the schematic gave K of 2.6, 1.95 and 1.27 at ff_cold,
+    and 1 pF more on ``mid_out`` only brought it to 1.13. The cascode drains now rise through sparse contact stacks
+    to a fourth-metal strip, and the source li1 stops beside each stack, so the strips never run side by side. The
+    coupling is 54 fF, K at ff_cold is 3.47, and the stacks add about 0.25 ohm at typical contact resistance, less
+    than the 0.5 ohm saved by moving the ``d_out`` band to fourth metal.
 
 Extracted core too slow to simulate
     With both cells extracted finger by finger, one ``power`` run at tt took 364 s of CPU and one ``cal`` run 277 s,

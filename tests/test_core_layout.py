@@ -14,20 +14,30 @@ def quiet(*args):
     pass
 
 
+DRAWN = {}
+
+
+def setUpModule():
+    DRAWN["folder"] = tempfile.TemporaryDirectory()
+    layout = db.Layout()
+    layout.read(core.build(DRAWN["folder"].name, report=quiet)["pa_output"])
+    DRAWN["layout"], DRAWN["top"] = layout, layout.cell("pa_output")
+
+
+def tearDownModule():
+    DRAWN["folder"].cleanup()
+
+
+def region(name):
+    """Merged shapes of one layer of the drawn pa_output."""
+    return db.Region(DRAWN["top"].begin_shapes_rec(DRAWN["layout"].layer(*core.LAYERS[name]))).merged()
+
+
 class DrawnStress(unittest.TestCase):
     """SA and SB read back from the drawn thin row."""
 
     @classmethod
     def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-        path = core.build(cls.folder.name, report=quiet)["pa_output"]
-        layout = db.Layout()
-        layout.read(path)
-        top = layout.cell("pa_output")
-
-        def region(name):
-            return db.Region(top.begin_shapes_rec(layout.layer(*core.LAYERS[name])))
-
         thin = region("diff") - region("hvi")
         cls.diffusions = list(thin.merged().each())
         gates = (region("poly") & thin).merged()
@@ -35,10 +45,6 @@ class DrawnStress(unittest.TestCase):
         plan = core.Plan()
         cls.plan = plan
         cls.elements, cls.fingers, cls.strips, cls.total = core.thin_row(plan)
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
 
     def test_one_thin_diffusion(self):
         self.assertEqual(len(self.diffusions), 1)
@@ -88,7 +94,7 @@ class DrawnStress(unittest.TestCase):
             self.assertEqual(len(island["drains"]), count // 2 + 1)
 
     def test_gate_resistance_file(self):
-        with open(os.path.join(self.folder.name, "gate_resistance.txt")) as file:
+        with open(os.path.join(DRAWN["folder"].name, "gate_resistance.txt")) as file:
             values = dict(line.split(" = ") for line in file.read().splitlines())
         self.assertAlmostEqual(float(values["xin_out"]), 2.0083, places=3)
         self.assertAlmostEqual(float(values["xcas_rep"]), 19.28, places=2)
@@ -99,15 +105,6 @@ class DrawnCascode(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory()
-        path = core.build(cls.folder.name, report=quiet)["pa_output"]
-        layout = db.Layout()
-        layout.read(path)
-        top = layout.cell("pa_output")
-
-        def region(name):
-            return db.Region(top.begin_shapes_rec(layout.layer(*core.LAYERS[name]))).merged()
-
         cls.region = staticmethod(region)
         row = (region("diff") & region("hvi")).bbox()
         cls.bottom, cls.top = row.bottom, row.top
@@ -115,10 +112,6 @@ class DrawnCascode(unittest.TestCase):
         elements, _, strips, _ = core.thin_row(cls.plan)
         cls.islands = core.cascode_islands(cls.plan, elements, strips)
         cls.stacks = [cls.bottom + height for height in core.stack_heights(cls.plan)]
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
 
     def column(self, layer, x, half):
         window = db.Region(db.Box(x - half, self.bottom, x + half, self.top))

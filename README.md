@@ -27,47 +27,107 @@ rf_in --Cin--+--[ pa_driver ]--Cs--Rs--+-- g_out --[ pa_output: thin + cascode ]
 
 ## Results
 
-Every figure below comes from the schematic netlists with junction areas and estimated wire capacitance, since no
-block is drawn yet. Each was made by `signoff run signoff/pa.toml` (the run that `make check` starts) on 2026-12-20,
+The output stage with its replica (`pa_output`) and the bias DAC (`bias_dac`) are drawn and simulated from their
+extracted layouts. The other blocks (driver, match, bias references, sense resistors, comparator and coils) are
+simulated from their schematics with junction areas and estimated wire capacitance. signoff marks a row "met on the
+schematic" whenever any block of its bench is still a schematic, so its report says so for every row below.
+
+Every figure below was made by `signoff run signoff/pa.toml`, started by `make check` in the project on 2026-12-20,
 in the bench that the last column names. Rows marked with samples ran 8 fixed-seed mismatch samples at each of the
 five corners (40 runs). Stretch rows gate nothing.
 
 | Row | Limit | tt | Worst (corner) | Status | Bench |
 |---|---|---|---|---|---|
-| Output P1dB | at least 13 dBm | 16.04 dBm | 14.35 dBm (ff_cold), 14.60 dBm at ss_hot | met | power |
-| Small-signal gain at 2.44 GHz | at least 14 dB | 20.40 dB | 17.75 dB (ss_hot) | met | ac |
-| PAE at P1dB, both rails | at least 20% | 37.2% | 28.4% (ff_cold) | met | power |
-| PAE at P1dB, typical (stretch) | at least 30% | 37.2% | | met | power |
-| Stability factor K, 0.1 to 10 GHz | above 1 | 7.90 | 3.98 (ff_cold) | met | ac |
-| Stability determinant, 0.1 to 10 GHz | below 1 | 0.963 | 0.973 (ff_cold) | met | ac |
-| Iq after calibration, with samples | within 10% | -1.2 to +1.6% | +2.45% (ff_cold, sample 7) | met | cal |
-| Iq at the reset code 32 (stretch, no limit) | printed | +7.3 to +15.5% | +19.7% (ff_hot, sample 1) | printed | cal |
+| Output P1dB | at least 13 dBm | 16.07 dBm | 14.58 dBm (ff_cold), 14.84 dBm at ss_hot | met | power |
+| Small-signal gain at 2.44 GHz | at least 14 dB | 19.88 dB | 17.20 dB (ss_hot) | met | ac |
+| PAE at P1dB, both rails | at least 20% | 37.3% | 29.5% (ff_cold) | met | power |
+| PAE at P1dB, typical (stretch) | at least 30% | 37.3% | | met | power |
+| Stability factor K, 0.1 to 10 GHz | above 1 | 7.29 | 3.47 (ff_cold) | met | ac |
+| Stability determinant, 0.1 to 10 GHz | below 1 | 0.964 | 0.975 (ff_cold) | met | ac |
+| Iq after calibration, with samples | within 10% | -2.7 to +2.1% | -4.0% (ff_cold, sample 1) | met | cal |
+| Iq at the reset code 32 (stretch, no limit) | printed | +4.5 to +14.5% | +18.9% (ff_hot, sample 6) | printed | cal |
 | Calibration time from `en` | at most 64 cycles | 58.8 cycles | 58.8 cycles (every corner) | met | cal |
-| Quiescent power, all rails | at most 100 mW | 63.7 mW | tt only | met | system |
-| Whole circuit gain after its own calibration, typical | at least 14 dB | 20.45 dB | tt only | met | system |
-| Whole circuit gain after its own calibration | at least 14 dB | 20.45 dB | 17.97 dB (ss_hot) | met | system |
+| Quiescent power, all rails | at most 100 mW | 63.6 mW | tt only | met | system |
+| Whole circuit gain after its own calibration, typical | at least 14 dB | 20.09 dB | tt only | met | system |
+| Whole circuit gain after its own calibration | at least 14 dB | 20.09 dB | 17.51 dB (ss_hot) | met | system |
 | Envelope model P1dB against the transistors | within 1 dB | | | pending, no model yet | |
 | Two-tone IM3 at 6 dB back-off (stretch) | at most -25 dBc | | | pending, no model yet | |
 | Logic testbench failures, cases and reset unknowns | 0, 64 or more, 0 | | | pending, no testbench yet | |
 | Flow setup and hold slack, violations | 0 ns or more, 0 | | | pending, no flow yet | |
 
-The project adds its own rows, all met in the same run.
+The project adds its own rows, all met in the same run. The stress rows take the worst value over every drive level
+of the power sweep, up to 3 dB beyond P1dB.
 
 | Row | Limit | tt | Worst (corner) | Bench |
 |---|---|---|---|---|
-| Thin-oxide \|Vgs\| at 3 dB beyond P1dB | at most 1.98 V | 1.45 V | 1.52 V (ff_hot) | power |
-| Thin-oxide \|Vgd\| at 3 dB beyond P1dB | at most 1.98 V | 1.58 V | 1.95 V (ff_hot) | power |
-| Output input device Vds at 3 dB beyond P1dB | at most 1.98 V | 1.11 V | 1.15 V (ff_cold) | power |
-| Cascode Vds at 3 dB beyond P1dB | at most 10.5 V | 5.37 V | 5.83 V (ff_hot) | power |
-| Cascode \|Vgd\| at 3 dB beyond P1dB | at most 5.5 V | 4.41 V | 5.04 V (ff_hot) | power |
-| Iq after calibration with 100 ns supply ramps and `en` as the supplies reach range | within 10% | +0.12% | -0.38% (ff_hot) | cal_fast |
+| Thin-oxide \|Vgs\| | at most 1.98 V | 1.50 V | 1.67 V (ss_cold) | power |
+| Thin-oxide \|Vgd\| | at most 1.98 V | 1.65 V | 1.82 V (ff_hot) | power |
+| Output input device Vds | at most 1.98 V | 1.12 V | 1.17 V (ff_cold) | power |
+| Cascode Vds | at most 10.5 V | 5.27 V | 5.59 V (ff_cold) | power |
+| Cascode \|Vgd\| | at most 5.5 V | 4.34 V | 4.78 V (ff_hot) | power |
+| Iq after calibration with 100 ns supply ramps and `en` as the supplies reach range | within 10% | +0.24% | -0.83% (ss_hot) | cal_fast |
 | `done` before vpa is in range, with `en` raised before the vpa ramp | 0 | 0 | tt only | cal_early |
-| Logic's code less the code of a static search on the same devices, with samples | within one step | 0 to 1 | 1 and -1 | cal |
+| Logic's code less the code of a static search on the same devices, with samples | within one step | -1 to +1 | -1 and +1 | cal |
+| Iq after the static trim search, mean and 3 sigma of 30 samples | within 7.5% | | -4.35 to +4.77% (ss_cold), -3.70 to +3.36% (ff_hot) | trim |
+| Comparator offset, mean and 3 sigma of 30 samples, share of the 0.4 V sense drop | within 2.25% | -1.66 to +1.43% | -1.55 to +1.43% at ss_cold | comparator_offset |
 
-The driver's drain amplitude and peak Vds at 3 dB beyond P1dB are printed by `power` and have no row. The amplitude is
-0.15 to 0.24 V at four corners and 0.40 V at ff_hot, where the plan's budget is 0.25 V, so it stays on the pending
-list. The peak Vds is 1.81 V (ss_cold) to 2.27 V (ff_hot). The trimmed code of the RF testbenches is 23 at tt, 29 at
-ss_cold, 24 at ss_hot, 26 at ff_cold and 17 at ff_hot.
+The driver's drain amplitude and peak Vds are printed by `power` without a row, because its drain is fed from vdd
+through a coil and no Vds limit can hold on it at ff (review item D1). Over the sweep up to 3 dB beyond P1dB, the
+amplitude is 0.14 V (ff_cold) to 0.33 V (ss_cold), and the peak Vds is 1.91 V (ss_hot) to 2.22 V (ff_hot). The trimmed
+code of the RF testbenches is 22 at tt, 29 at ss_cold, 23 at ss_hot, 27 at ff_cold and 17 at ff_hot.
+
+### Drawn cells
+
+Each drawn cell has a configuration of its own, whose rows are judged on that cell alone at tt, ss_cold and ff_hot,
+with zero DRC errors in KLayout's deck and Magic's full rules and an LVS match. The figures come from
+`signoff run signoff/pa_output.toml` and `signoff run signoff/bias_dac.toml` in the same `make check`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Cell |
+|---|---|---|---|---|---|
+| Output-to-replica current ratio against 8, drains at their quiescent voltages | within 3% | +0.44% | +0.33% | +0.66% | pa_output |
+| Code steps of the master current, smallest to largest, over codes 0 to 63 | above 0, at most 2% | 0.87 to 1.91% | 0.87 to 1.91% | 0.88 to 1.92% | bias_dac |
+
+The `dac_step` testbench reads the master current through a copy of the master's two fingers, whose drain a bench
+follower holds at `vbias`, because a device inside the extracted cell cannot be probed. The largest step is the
+first, one unit over the 52 of the pedestal.
+
+Both cells are drawn by `layout/core.py` from the kit's layers. `pa_output` is 47,000 um2 with 3,198 fF of
+extracted wiring, and `bias_dac` is 11,078 um2 with 1,189 fF.
+
+- `pa_output`: the 80 output and 10 replica fingers of 6 um share one continuous thin diffusion with two dummy
+  fingers at each end. The replica is five finger pairs, each sharing its `mid_rep` drain, between output groups of
+  4, 24, 12, 12, 24 and 4 fingers, so every boundary is a shared vss source. The mean stress term
+  1/(SA + 0.5 L) + 1/(SB + 0.5 L) is 0.10374 per um for the replica and 0.10267 per um for the output fingers
+  (+1.05%), which a test holds within 5%. Each cascode finger of 24 um sits above a thin finger, one diffusion
+  island per group. Its drains rise through sparse contact stacks to fourth metal, so the drain and source strips
+  never run side by side, which holds the drain-to-source wiring capacitance to 54 fF. Gates are contacted at both
+  ends, and the poly gate resistance is 2.01 ohm (output), 16.1 ohm (replica), 2.41 ohm (output cascode) and
+  19.3 ohm (replica cascode). The MIMs on `vcas` and `g_rep` sit beside the rows.
+- `bias_dac`: the 115 current units form a 5 by 23 array in one n-well inside a ring of 60 dummy units. Bit 0 is at
+  the centre and every other bit is placed in point-symmetric pairs, with the pedestal filling the rest. Each bit's
+  switches sit in their own n-well tied to the bit's unit drain, beside the array with the inverters, the master,
+  the 5 kohm feed and the 5 pF MIM.
+
+The amplifier's testbenches simulate Magic's extraction of each cell with the parallel fingers of every transistor
+merged into one multi-finger device and the shorted dummies dropped (`scripts/merge_fingers.py`). The capacitors and
+resistors stay as extracted, and signoff checks that the merged netlist matches the schematic and keeps Magic's
+capacitance.
+
+### Gate resistance
+
+Capacitance-only extraction leaves the poly gate resistance out. `make gate-resistance` runs `ac` at ff_cold with
+the resistances above in series at the gates of the merged extraction. On 2026-12-20 it gave K min 1.98 and a gain of
+24.34 dB, against 3.47 and 24.40 dB without them, so the amplifier stays stable with the gate resistance included.
+
+### Crossings
+
+`make crossings` runs `ac`, `power`, `trim`, `cal_fast` and `comparator_offset` once at each of the twelve crossings
+of the specification's ranges that the five corners leave out (ss and ff, -40 and 105 C, both supplies low or both
+high, passives low or high), with the drawn core extracted, and writes `doc/crossings.csv`. In its run on 2026-12-20
+all 60 runs met their rows. The closest figures were a P1dB of 14.16 dBm (ss, 105 C, supplies low, passives low), a
+thin-oxide \|Vgd\| of 1.92 V (ss, 105 C, supplies high, passives high), a gain of 17.09 dB and K of 4.78. An earlier
+run on the schematic found the thin-oxide \|Vgd\| at 2.11 V at ff, 105 C, supplies high and passives high, which led
+to the change of the driver bias that the design notes describe.
 
 Everything that is not met or not built yet is listed with its reason in `signoff/pending`, which `make check`
 prints. The run ends SIGNOFF OPEN, so the design is not signed off.
@@ -113,44 +173,59 @@ loop.
 
 ## Tools
 
-The project needs these tools on the machine: `signoff` (the sign-off command, which runs the benches at every corner
-and judges each figure against the specification), ngspice 45 with its XSPICE code models and the Icarus Verilog
-bridge `ivlng`, Icarus Verilog, GNU Make and Python 3, with the SKY130 PDK under `$PDK_ROOT`. The last line of
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-the pending list, `signoff/pending`, and the design is not signed off.
+The project needs these tools on the machine: `signoff` (the sign-off command, which runs the testbenches at every
+corner, checks the drawn cells' DRC and LVS, extracts them and judges each figure against the specification), ngspice
+45 with its XSPICE code models and the Icarus Verilog bridge `ivlng`, Icarus Verilog, Magic, Netgen and KLayout, GNU
+Make and Python 3 with KLayout's `klayout` module (`$PYTHON_EXE` runs the layout script), with the SKY130 PDK under
+`$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is on the pending list, `signoff/pending`, and the design is not signed off.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make system` | builds the logic and runs the whole circuit at the typical corner: power-up, calibration by its own logic, then amplification at -10 dBm, printing its figures |
-| `make check` | builds the logic and the DAC netlist, prints the pending list, then runs `signoff run signoff/pa.toml` at every corner |
+| `make system` | builds the logic and the drawn cells, and runs the whole circuit at the typical corner: power-up, calibration by its own logic, then amplification at -10 dBm, printing its figures |
+| `make check` | builds the logic, the DAC netlist, the layout and its merged extraction, runs the unit tests, prints the pending list, then runs `signoff run` on `signoff/pa.toml`, `signoff/pa_output.toml` and `signoff/bias_dac.toml` |
+| `make layout` | draws `pa_output` and `bias_dac` into `build/gds/` and writes their gate resistances |
+| `make extracted` | extracts both cells with Magic and merges their fingers into `build/merged/` |
+| `make test` | runs the unit tests of the layout script and the Python tools |
+| `make crossings` | runs the block testbenches at the crossings of the specification's ranges and writes `doc/crossings.csv` (outside the sign-off run) |
+| `make gate-resistance` | runs `ac` at ff_cold with the layout's gate resistances added (outside the sign-off run) |
 
 `bash .ci/run` installs the packages that these use and runs `make check`.
 
 ## CPU time
 
-Each figure is the user CPU time of one run of the bench at tt, measured with `signoff sim signoff/pa.toml BENCH
---corner tt --samples 0` on 2026-12-20. The whole `signoff run`, with 66 simulations and the 5 of the planted fault, took
-35.7 CPU-minutes and 5.0 minutes on 8 cores.
+Each figure is the user CPU time of one simulation at tt with both drawn cells extracted, measured on 2026-12-20 by
+running the deck that `signoff run` wrote for it once more with ngspice. `trim` has no run at tt, so its figure is
+one ss_cold sample. The whole `make check` took 47 CPU-minutes and 16 minutes on 8 cores, of which
+`signoff run signoff/pa.toml` with its planted fault took about 9 minutes.
 
 | Bench | Runs in a whole run | CPU per run | Target per run |
 |---|---|---|---|
-| ac | 5, and 5 more for the planted fault | 2.6 s | 15 s |
-| power | 5 | 45.8 s | 90 s |
-| cal | 45 (5 nominal, 40 with samples) | 34.9 s | 45 s |
-| cal_fast | 5 | 25.7 s | |
-| cal_early | 1 | 34.8 s | |
-| system | 5 | 40.7 s | 120 s |
+| ac | 5, and 5 more for the planted fault | 1.2 s | 15 s |
+| power | 5 | 19.7 s | 90 s |
+| cal | 45 (5 nominal, 40 with samples) | 19.1 s | 45 s |
+| cal_fast | 5 | 14.0 s | |
+| cal_early | 1 | 22.2 s | |
+| system | 5 | 24.1 s | 120 s |
+| trim | 60 with samples | 1.8 s | 10 s |
+| comparator_offset | 60 with samples | 7.7 s | 30 s |
+| mirror, dac_step | 3 each, on their own cells | under 5 s | |
+
+The extraction of both cells and their LVS in `make extracted` take about 2 minutes, and the two drawn-cell
+configurations, with DRC, LVS, extraction and the planted layout fault, about 6 minutes.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit for each block, and the hierarchy files `pa_rf.spice` and `pa_top.spice` |
+| `layout/` | `core.py`, the klayout.db script that draws `pa_output` and `bias_dac` |
 | `rtl/` | the calibration logic and its wrapper for ngspice's `d_cosim` |
 | `bench/` | the ngspice decks and their shared fixtures |
-| `scripts/` | the generator of the DAC's unit array |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/faults/` | planted faults, each a patch applied to a copy of the project |
-| `doc/` | the design review and the design notes |
+| `scripts/` | the generator of the DAC's unit array, the finger merge, the gate resistance insertion and the crossings runner |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, outside the sign-off run |
+| `tests/` | unit tests, and under `faults/` the planted faults, each a patch applied to a copy of the project |
+| `doc/` | the design review, the design notes and the crossings table |
