@@ -8,7 +8,7 @@ rsrc src rf_in 50
 rload rf_out 0 50
 
 .control
-save v(rf_out) i(vvdd) i(vvpa) v(xrf.d_drv) v(xrf.xdrv.gate) v(xrf.ibd) v(xrf.g_out) v(xrf.vbias) v(xrf.xout.mid_out) v(xrf.xout.mid_rep) v(xrf.d_out) v(xrf.vcas)
+save v(rf_out) i(vvdd) i(vvpa) v(xrf.d_drv) v(xrf.xdrv.gate) v(xrf.ibd) v(xrf.xout.gate_out) v(xrf.vbias) v(xrf.xout.mid_out) v(xrf.xout.mid_rep) v(xrf.d_out) v(xrf.vcas)
 
 * sweep state: phase 0 steps the input until the gain drops 1 dB,
 * phase 1 runs at the interpolated input P1dB, phase 2 at 3 dB beyond it
@@ -54,7 +54,8 @@ repeat 30
   let drv_amp_v = vecmax(abs(drain - mean(drain)))
   let drv_vds_peak_v = vecmax(drain)
   let vgs_driver = vecmax(abs(v(xrf.xdrv.gate)))
-  let vgs_output = vecmax(abs(v(xrf.g_out)))
+  * the output device's own gate is gate_out, behind the stopper
+  let vgs_output = vecmax(abs(v(xrf.xout.gate_out)))
   let vgs_replica = vecmax(abs(v(xrf.vbias)))
   let vgs_diode = vecmax(abs(v(xrf.ibd)))
   let thin_vgs_max_v = vgs_driver
@@ -68,7 +69,7 @@ repeat 30
     let thin_vgs_max_v = vgs_diode
   end
   let vgd_driver = vecmax(abs(v(xrf.d_drv) - v(xrf.xdrv.gate)))
-  let vgd_output = vecmax(abs(v(xrf.xout.mid_out) - v(xrf.g_out)))
+  let vgd_output = vecmax(abs(v(xrf.xout.mid_out) - v(xrf.xout.gate_out)))
   let vgd_replica = vecmax(abs(v(xrf.xout.mid_rep) - v(xrf.vbias)))
   let thin_vgd_max_v = vgd_driver
   if vgd_output > thin_vgd_max_v
