@@ -4,7 +4,7 @@ CONFIG := signoff/pa.toml
 CELL_CONFIGS := signoff/pa_output.toml signoff/bias_dac.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl netlist layout extracted test system crossings gate-resistance check clean
+.PHONY: all rtl netlist layout extracted test logic flow system crossings gate-resistance check clean
 
 all: rtl netlist layout extracted
 
@@ -34,6 +34,15 @@ extracted: layout
 
 test:
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py' -v
+
+# the logic's self-checking bench and reset test in Icarus
+logic:
+	python3 scripts/logic_bench.py build/logic
+
+# the stock OpenROAD flow of the logic on sky130hd, timed alone at each library with a 5% derate
+flow:
+	rm -rf build/flow
+	python3 flow/run.py build/flow
 
 # block benches at the crossings of the specification's ranges, outside the sign-off run
 crossings: rtl netlist extracted

@@ -208,3 +208,21 @@ Static search that never left the logic's code
     logic's own code whatever the circuit did. The first 8-sample ``cal`` run at ss_cold showed it, with static codes
     of 0 in three samples. The two levels now stay one vdd apart around the bit that the logic holds, and the same
     run gives a static code within one step of the logic's code in every sample.
+
+Logic and flow
+--------------
+
+Unknown outputs reported on known values
+    Icarus 13's ``$isunknown`` returned 1 on a concatenation of array words that held known values, so the first
+    ``pa_cal_tb.sv`` run flagged 70 of 96 cases as unknown while every output bit was 0 or 1. A six-line test
+    reproduced it. The testbench now checks each output with an XOR reduction compared against ``1'bx``.
+
+Hold slack at the fast corner
+    With a hold margin of 0.1 ns in the flow, the routed logic timed alone at ff, -40 C and 1.95 V with the 5% derate
+    had 0.048 ns of hold slack, because the 0.25 ns clock uncertainty applies to hold as well. A margin of 0.3 ns gives
+    0.191 ns, at the cost of 32 more delay cells (130 to 162) and 0.9 uW (``flow`` through ``signoff sim``).
+
+Setup at the cold slow library
+    At 1.60 V the ss library at -40 C is slower than the one at 100 C for the worst setup path (59.49 ns against
+    59.83 ns of slack), so the flow script times both temperatures of the slow and the fast library and reports the
+    worst of the four.
