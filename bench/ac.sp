@@ -17,5 +17,10 @@ let delta_max = vecmax(mag(delta))
 echo "gain_db = $&gain_db"
 echo "k_min = $&k_min"
 echo "delta_max = $&delta_max"
+
+* s-parameters for the datasheet plots, real and imaginary parts
+set wr_singlescale
+set wr_vecnames
+wrdata sparameters.txt S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end

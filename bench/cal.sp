@@ -9,7 +9,7 @@ rout rf_out 0 50
 .control
 set num_threads=1
 save v(vdd) v(en) v(done) v(xtop.d0) v(xtop.d1) v(xtop.d2) v(xtop.d3) v(xtop.d4) v(xtop.d5)
-save v(xtop.sense) v(xtop.ref) l.xtop.xrf.xlo.l1#branch
+save v(xtop.sense) v(xtop.ref) l.xtop.xrf.xlo.l1#branch v(xtop.xrf.vbias)
 
 * after done, a static trim search on the same devices: the run pauses, every code bridge is forced
 * to the trial level through its model, and each trial settles for 0.5 us with the comparator idle.
@@ -62,5 +62,15 @@ let op_code = $kept
 let code_diff = code - op_code
 echo "op_code = $&op_code"
 echo "code_diff = $&code_diff"
+
+* coarse waveform for the datasheet, one point each 10 ns
+let code_wave = (v(xtop.d0) gt half) + 2*(v(xtop.d1) gt half) + 4*(v(xtop.d2) gt half) + 8*(v(xtop.d3) gt half) + 16*(v(xtop.d4) gt half) + 32*(v(xtop.d5) gt half)
+let done_wave = v(done)
+let vbias_wave = v(xtop.xrf.vbias)
+let iq_wave = l.xtop.xrf.xlo.l1#branch
+linearize code_wave done_wave vbias_wave iq_wave
+set wr_singlescale
+set wr_vecnames
+wrdata calibration.txt code_wave done_wave vbias_wave iq_wave
 .endc
 .end

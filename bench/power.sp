@@ -2,6 +2,10 @@ pa_rf single-tone power sweep at 2.44 GHz after the bias trim
 .include rf_fixture.inc
 .include trim.inc
 
+* levels past 3 dB beyond P1dB for the datasheet's stress limit, printed as level lines only
+.param extend_db=0
+.csparam extend_db={extend_db}
+
 * 50 ohm source and load
 vsrc src 0 dc 0 sin(0 0 2.44g)
 rsrc src rf_in 50
@@ -11,7 +15,8 @@ rload rf_out 0 50
 save v(rf_out) i(vvdd) i(vvpa) v(xrf.d_drv) v(xrf.xdrv.gate) v(xrf.ibd) v(xrf.xout.gate_out) v(xrf.vbias) v(xrf.xout.mid_out) v(xrf.xout.mid_rep) v(xrf.d_out) v(xrf.vcas)
 
 * sweep state: phase 0 steps the input until the gain drops 1 dB,
-* phase 1 runs at the interpolated input P1dB, phase 2 at 3 dB beyond it
+* phase 1 runs at the interpolated input P1dB, phase 2 at 3 dB beyond it,
+* phase 3 steps on by 0.5 dB for extend_db more
 set pin = -30
 set step = 2
 set phase = 0
@@ -28,9 +33,18 @@ set worst_thin_vgd = 0
 set worst_out_vds = 0
 set worst_cas_vds = 0
 set worst_cas_vgd = 0
+let extend_levels = floor(2*extend_db + 0.5)
+set extend_levels = "$&extend_levels"
+set extended = 0
+set levels = 30
+if $extend_levels > 0
+  let levels_all = 30 + $extend_levels
+  set levels = "$&levels_all"
+end
+echo "level_columns pin_dbm pout_dbm gain_db pae_pct thin_vgs_max_v thin_vgd_max_v out_vds_max_v cas_vds_max_v cas_vgd_max_v drv_amp_v drv_vds_peak_v"
 
 * each run settles for 10 cycles, then 4 cycles are measured at 64 points a cycle
-repeat 30
+repeat $levels
   let source_amp = sqrt(400*10^(($pin - 30)/10))
   set amp = "$&source_amp"
   alter @vsrc[sin] = [ 0 $amp 2.44g ]
@@ -81,6 +95,22 @@ repeat 30
   let out_vds_max_v = vecmax(v(xrf.xout.mid_out))
   let cas_vds_max_v = vecmax(v(xrf.d_out) - v(xrf.xout.mid_out))
   let cas_vgd_max_v = vecmax(abs(v(xrf.d_out) - v(xrf.vcas)))
+  echo "level $pin $&pout $&gain $&pae $&thin_vgs_max_v $&thin_vgd_max_v $&out_vds_max_v $&cas_vds_max_v $&cas_vgd_max_v $&drv_amp_v $&drv_vds_peak_v"
+
+  * levels past the sign-off range keep out of the worst figures
+  if $phase = 3
+    let extended_next = $extended + 1
+    set extended = "$&extended_next"
+    if $extended >= $extend_levels
+      destroy all
+      break
+    end
+    let pin_next = $pin + 0.5
+    set pin = "$&pin_next"
+    destroy all
+    continue
+  end
+
   if drv_amp_v > $worst_drv_amp
     set worst_drv_amp = "$&drv_amp_v"
   end
@@ -105,6 +135,13 @@ repeat 30
 
   if $phase = 2
     set swept = 1
+    if $extend_levels > 0
+      let pin_next = $pin + 0.5
+      set pin = "$&pin_next"
+      set phase = 3
+      destroy all
+      continue
+    end
     destroy all
     break
   end
@@ -113,6 +150,7 @@ repeat 30
     let p1db_dbm = $pin + $gain0 - 1
     echo "p1db_dbm = $&p1db_dbm"
     echo "pae_pct = $&pae"
+.include harmonics.inc
     let pin_beyond = $pin + 3
     set pin = "$&pin_beyond"
     set phase = 2
@@ -140,6 +178,13 @@ repeat 30
     end
   end
   destroy all
+
+  * the sign-off sweep stops after 30 levels, with or without the extension
+  if $runs >= 30
+    if $phase < 3
+      break
+    end
+  end
 end
 if $found = 0
   echo no compression found up to $pin dBm input

@@ -226,3 +226,16 @@ Setup at the cold slow library
     At 1.60 V the ss library at -40 C is slower than the one at 100 C for the worst setup path (59.49 ns against
     59.83 ns of slack), so the flow script times both temperatures of the slow and the fast library and reports the
     worst of the four.
+
+Datasheet runs
+--------------
+
+Harmonics from a window that repeats a point
+    The linearized window of the ``power`` testbench has 257 points over four periods, and the last repeats the phase
+    of the first. Taken over all 257 points, a second harmonic near -24 dBc read about 1 dB off. The harmonics are
+    taken over the first 256 points, and a known-answer deck (-20 and -40 dBc) reads -20.02 and -40.07 dBc.
+
+A rerun deck without the sign-off start-up file
+    Run again with plain ngspice and without signoff's start-up file (which sets ``ngbehavior=hsa``), the ``power``
+    deck trimmed to code 33 instead of 22 at tt. Decks written by ``signoff`` are rerun with ``SPICE_USERINIT_DIR``
+    pointing at the run's ``spice`` folder.

@@ -1,0 +1,575 @@
+padriver-biascal datasheet
+==========================
+
+Description
+-----------
+
+padriver-biascal is a 2.44 GHz linear class-AB power amplifier on SKY130 that drives 50 ohm from a 3.0 to 3.6 V PA
+rail. A class-AB driver feeds a thin-oxide nfet_01v8 output device under a thick-oxide nfet_g5v0d10v5 cascode, and a
+series MIM couples the drain to the output port. The output stage idles at 16 mA, set at power-up by a calibration
+loop. A 1:8 replica of the output stage shares its gate voltage, and a 6-bit PMOS current-steering DAC sets that
+voltage. A StrongARM comparator on vpa compares the replica's drop across a 200 ohm sense resistor with the drop of
+the reference current across 20 kohm, and a successive-approximation search in the calibration logic keeps each DAC
+bit while the replica draws less than its 2 mA target. The output device then draws eight times the replica current.
+
+Block diagram
+-------------
+
+::
+
+                     vdd                                         vpa
+                      |                                           |
+                    coil                                        coil (drain feed)
+                      |                                           |
+    rf_in --Cin--+--[ pa_driver ]--Cs--Rs--+-- g_out --[ pa_output: thin + cascode ]-- d_out --[ pa_match ]-- rf_out
+                 |                         |                     | vcas
+            Rb to bias                    coil                   |
+                                           |   g_rep --[ replica 1:8, same cascode ]-- sense --Rsense-- vpa
+                     [ bias_dac ]--vbias---+----------^                       |
+                         ^ code[5:0]                         [ comparator on vpa ]-- ref --Rref-- vpa
+                         |                                     | cmp, valid   ^
+                    [ pa_cal logic ] <-------------------------+      [ bias_ref ] <-- iref
+                      clk  rst_n  en  -> done
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 66
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - rf_in
+     - input
+     - RF
+     - 50 ohm input, AC-coupled inside
+   * - rf_out
+     - output
+     - RF
+     - 50 ohm output, AC-coupled inside
+   * - clk
+     - input
+     - vdd
+     - calibration clock, 8 MHz
+   * - rst_n
+     - input
+     - vdd
+     - asynchronous reset, active low, which sets code 32 and holds ``done`` low
+   * - en
+     - input
+     - vdd
+     - a rising edge starts a calibration
+   * - iref
+     - input
+     - analog
+     - reference current, 20 uA into the pin
+   * - done
+     - output
+     - vdd
+     - high once a calibration has finished, with the code held
+   * - vdd
+     - supply
+     -
+     - driver, bias and logic rail
+   * - vpa
+     - supply
+     -
+     - PA rail
+   * - vss
+     - supply
+     -
+     - ground
+
+Supplies
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Supply
+     - Range
+     - Loads
+   * - vdd
+     - 1.62 to 1.98 V
+     - driver, bias references, DAC, calibration logic, logic levels of clk, rst_n, en and done
+   * - vpa
+     - 3.0 to 3.6 V
+     - output stage, replica, comparator core, sense and reference resistors
+   * - iref
+     - 20 uA
+     - reference of the calibration target, from a source whose leakage across the pin is at most 0.1% of 20 uA
+       (for example 100 Mohm in parallel with 1 pF)
+
+The quiescent power of all rails at the typical corner after calibration is 63.6 mW. Its share in the calibration
+logic will come from the power report of the logic's OpenROAD flow, which is not built yet.
+
+Calibration timing
+------------------
+
+``en`` must rise after vdd and vpa are both within their ranges. The calibration then takes 59 cycles of the 8 MHz
+clock (58.8 cycles from the 50% point of ``en`` to that of ``done``, 7.35 us).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - Step
+     - Cycles
+     - Action
+   * - Reset
+     -
+     - code 32, ``done`` low, comparator not clocked
+   * - Synchronise
+     - 2
+     - ``en`` passes two flip-flops
+   * - Start
+     - 1
+     - code 32, ``done`` low
+   * - Settle
+     - 8
+     - the bias network starts up with the comparator idle
+   * - Bit k, k = 5 down to 0
+     - 8 each
+     - trial bit set, 6 cycles to settle, one strobe cycle, and the bit is kept when the comparator reports the
+       replica below target
+   * - Done
+     - 1
+     - ``done`` high, code held, comparator clock stopped until the next rising ``en`` or reset
+
+A strobe whose comparator outputs do not differ (``valid`` low) restarts the search from Start with ``done`` low, so
+a decision taken without vpa is never kept. A falling ``en`` during a search returns the logic to idle with the code
+held and ``done`` low.
+
+Electrical characteristics
+--------------------------
+
+The conditions are a 2.44 GHz tone from 50 ohm into a 50 ohm load, with the bias calibrated, at the five corners of
+the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 16 34
+
+   * - Corner
+     - Process
+     - vdd
+     - vpa
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 3.3 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 3.0 V
+     - -40 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 3.0 V
+     - 105 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - 3.6 V
+     - -40 C
+     - low
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 3.6 V
+     - 105 C
+     - low
+
+Minimum and maximum are taken over the five corners, with the corner in parentheses, and typical is tt. The Source
+column says how the circuit was simulated. "extracted" means that the two drawn cells, ``pa_output`` and
+``bias_dac``, were simulated from their extracted layouts and every other block from its schematic, "schematic"
+means that every block of the testbench was a schematic, and "model" marks a figure of the envelope model. signoff
+labels a row "met on the schematic" whenever any block of its testbench is still a schematic, so it labels the
+extracted figures below that way too.
+
+The Run column names one of two runs.
+
+- ``check`` is ``make check`` of 2026-12-20, which ran ``signoff run`` on ``signoff/pa.toml``,
+  ``signoff/pa_output.toml`` and ``signoff/bias_dac.toml`` (the README gives its report).
+- ``datasheet`` is ``make datasheet`` of 2026-12-21, which ran ``ac`` and ``cal`` and then ``power`` with
+  ``--at extend_db=8`` through ``signoff sim signoff/pa.toml``. Its figures agree with those of ``check`` to every
+  digit that the README records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 7 10 8 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Bench
+     - Run
+   * - Small-signal gain \|S21\| at 2.44 GHz
+     - 17.20 (ss_hot)
+     - 19.88
+     - 24.40 (ff_cold)
+     - dB
+     - extracted
+     - ac
+     - datasheet
+   * - \|S11\| at 2.44 GHz
+     - -5.55 (ff_hot)
+     - -5.47
+     - -5.24 (ss_hot)
+     - dB
+     - extracted
+     - ac
+     - datasheet
+   * - \|S22\| at 2.44 GHz
+     - -7.75 (ff_cold)
+     - -5.46
+     - -4.35 (ss_cold)
+     - dB
+     - extracted
+     - ac
+     - datasheet
+   * - Stability factor K, least value from 0.1 to 10 GHz
+     - 3.47 (ff_cold)
+     - 7.29
+     - 13.3 (ss_hot)
+     -
+     - extracted
+     - ac
+     - datasheet
+   * - Stability determinant \|delta\|, greatest value from 0.1 to 10 GHz
+     - 0.950 (ss_hot)
+     - 0.964
+     - 0.975 (ff_cold)
+     -
+     - extracted
+     - ac
+     - datasheet
+   * - Output P1dB
+     - 14.58 (ff_cold)
+     - 16.07
+     - 16.42 (ss_cold)
+     - dBm
+     - extracted
+     - power
+     - datasheet
+   * - Input P1dB
+     - -8.80 (ff_cold)
+     - -2.86
+     - -1.37 (ss_hot)
+     - dBm
+     - extracted
+     - power
+     - datasheet
+   * - PAE at P1dB, both rails
+     - 29.5 (ff_cold)
+     - 37.3
+     - 40.4 (ss_cold)
+     - %
+     - extracted
+     - power
+     - datasheet
+   * - Second harmonic at P1dB
+     - -26.7 (ss_cold)
+     - -24.0
+     - -21.9 (ff_cold)
+     - dBc
+     - extracted
+     - power
+     - datasheet
+   * - Third harmonic at P1dB
+     - -28.0 (ff_cold)
+     - -20.9
+     - -18.2 (ss_cold)
+     - dBc
+     - extracted
+     - power
+     - datasheet
+   * - Input power up to which every stress row holds at every corner
+     -
+     -
+     - 0.7 (ff_cold)
+     - dBm
+     - extracted
+     - power
+     - datasheet
+   * - Whole circuit gain after its own calibration, at -10 dBm
+     - 17.51 (ss_hot)
+     - 20.09
+     -
+     - dB
+     - extracted
+     - system
+     - check
+   * - Quiescent power, all rails
+     -
+     - 63.6
+     -
+     - mW
+     - extracted
+     - system
+     - check
+   * - Quiescent power of the calibration logic
+     -
+     - see the flow
+     -
+     - mW
+     - flow
+     - flow
+     - not run yet
+   * - Output-stage Iq error after calibration, nominal and 8 mismatch samples at each corner
+     - -4.0 (ff_cold, sample 1)
+     - +0.23
+     - +2.2 (ff_cold)
+     - %
+     - extracted
+     - cal
+     - datasheet
+   * - Output-stage Iq error at the reset code 32, same runs
+     - -2.7 (ss_cold)
+     - +9.95
+     - +18.9 (ff_hot, sample 6)
+     - %
+     - extracted
+     - cal
+     - datasheet
+   * - Output-stage Iq error after the static trim, mean and 3 sigma of 30 samples (ss_cold and ff_hot only)
+     - -4.35 (ss_cold)
+     -
+     - +4.77 (ss_cold)
+     - %
+     - extracted
+     - trim
+     - check
+   * - Calibration time from ``en`` to ``done``
+     - 58.8
+     - 58.8
+     - 58.8
+     - cycles
+     - extracted
+     - cal
+     - datasheet
+   * - Trimmed code, with samples
+     - 15 (ff_hot)
+     - 23
+     - 35 (ss_cold)
+     -
+     - extracted
+     - cal
+     - datasheet
+   * - Comparator offset, mean and 3 sigma of 30 samples as a share of the 0.4 V sense drop (tt and ss_cold only)
+     - -1.66 (tt)
+     -
+     - +1.43 (tt, ss_cold)
+     - %
+     - schematic
+     - comparator_offset
+     - check
+   * - Envelope model P1dB less the transistors' P1dB
+     -
+     - see the model bench
+     -
+     - dB
+     - model
+     - model
+     - not run yet
+   * - Envelope model P1dB
+     -
+     - see the model bench
+     -
+     - dBm
+     - model
+     - model
+     - not run yet
+   * - Two-tone IM3 at 6 dB back-off from P1dB
+     -
+     - see the model bench
+     -
+     - dBc
+     - model
+     - model
+     - not run yet
+
+The sign-off report records only the typical and the worst corner of the ``system``, ``trim`` and
+``comparator_offset`` rows, so the other columns of those rows are empty. The drawn cells are judged on their own at
+tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8 8 8
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Source
+     - Run
+   * - Output-to-replica current ratio against 8, drains at their quiescent voltages (``pa_output``)
+     - +0.44
+     - +0.33
+     - +0.66
+     - %
+     - extracted
+     - check
+   * - Code steps of the DAC's master current over codes 0 to 63, smallest to largest (``bias_dac``)
+     - 0.87 to 1.91
+     - 0.87 to 1.91
+     - 0.88 to 1.92
+     - %
+     - extracted
+     - check
+
+Curves
+------
+
+The curves are drawn by ``scripts/plots.py`` from the ``datasheet`` run. ``make datasheet`` makes the runs and then
+the figures.
+
+.. figure:: pa_power_sweep.png
+
+   Output power, gain and PAE against the available input power at tt and at ff_cold, the corner of the lowest P1dB
+   (``power``, extracted, ``datasheet`` run). The dots mark P1dB and the dotted line the stress limit.
+
+.. figure:: pa_sparameters.png
+
+   \|S21\|, \|S11\| and \|S22\| at tt, and the stability factor K at every corner, from 0.1 to 10 GHz (``ac``,
+   extracted, ``datasheet`` run). The gain peaks between 2.85 and 3.07 GHz (23.5 dB at 2.94 GHz at tt), and K has
+   its least value close by, between 2.80 and 3.02 GHz. K is computed from the S-parameters that the testbench
+   writes, and its least value matches the testbench's own ``k_min``.
+
+.. figure:: pa_iq_calibration.png
+
+   Output-stage Iq error at the reset code and after calibration, nominal and 8 mismatch samples at each corner
+   (``cal``, extracted, ``datasheet`` run). The dotted lines are the 10% limit.
+
+.. figure:: pa_calibration_waveform.png
+
+   Calibration at tt from power-up (``cal``, extracted, ``datasheet`` run). vdd ramps from 1 us and vpa from 3 us,
+   ``en`` rises at 8.03 us and ``done`` at 15.38 us with code 23. The current is that of the output stage's drain
+   feed coil.
+
+The model's AM-AM and AM-PM against the transistors and its two-tone spectrum will be drawn as ``pa_model.png`` by
+``scripts/plots.py model`` from the ``model`` bench at tt, which is not built yet.
+
+Device stress
+-------------
+
+The stress rows of the specification take the worst value over every drive level of the power sweep up to 3 dB
+beyond P1dB. They hold at every corner, as the table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 16 10 16
+
+   * - Row
+     - Limit
+     - Min
+     - tt
+     - Max
+   * - Thin-oxide \|Vgs\|
+     - 1.98 V
+     - 1.13 (ff_cold)
+     - 1.50
+     - 1.67 (ss_cold)
+   * - Thin-oxide \|Vgd\|
+     - 1.98 V
+     - 1.53 (ff_cold)
+     - 1.65
+     - 1.82 (ff_hot)
+   * - Vds of the output stage's thin device
+     - 1.98 V
+     - 1.03 (ss_hot)
+     - 1.12
+     - 1.17 (ff_cold)
+   * - Cascode Vds
+     - 10.5 V
+     - 4.43 (ss_hot)
+     - 5.27
+     - 5.59 (ff_cold)
+   * - Cascode \|Vgd\|
+     - 5.5 V
+     - 3.52 (ss_hot)
+     - 4.34
+     - 4.78 (ff_hot)
+   * - Driver drain amplitude
+     - none
+     - 0.14 (ff_cold)
+     - 0.27
+     - 0.33 (ss_cold)
+   * - Driver peak Vds
+     - none
+     - 1.91 (ss_hot)
+     - 2.05
+     - 2.22 (ff_hot)
+
+The driver's drain is fed from vdd through a coil, so its quiescent Vds is vdd, and at 1.98 V any swing takes it past
+the thin-oxide rating. No Vds limit is set on the driver, and its gate oxide is held by the \|Vgs\| and \|Vgd\| rows.
+
+The ``datasheet`` run sweeps on in 0.5 dB steps for 8 dB past the sign-off range. Every stress row holds at every
+corner up to an available input power of 0.7 dBm. The first row to break is the cascode \|Vgd\| at ff_cold, at
+5.54 V with 1.2 dBm in, which is 10 dB above that corner's input P1dB. Each corner holds at least 5 dB beyond its
+own input P1dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 20 20 32
+
+   * - Corner
+     - Input P1dB
+     - Last input held
+     - First input broken
+     - Row broken there
+   * - tt
+     - -2.86 dBm
+     - 3.14 dBm
+     - 3.64 dBm
+     - thin-oxide \|Vgs\|, 1.99 V
+   * - ss_cold
+     - -2.75 dBm
+     - 2.26 dBm
+     - 2.76 dBm
+     - thin-oxide \|Vgs\|, 2.07 V, and \|Vgd\|, 1.99 V
+   * - ss_hot
+     - -1.37 dBm
+     - 4.13 dBm
+     - 4.63 dBm
+     - thin-oxide \|Vgs\|, 2.02 V
+   * - ff_cold
+     - -8.80 dBm
+     - 0.70 dBm
+     - 1.20 dBm
+     - cascode \|Vgd\|, 5.54 V
+   * - ff_hot
+     - -3.33 dBm
+     - 1.68 dBm
+     - 2.18 dBm
+     - thin-oxide \|Vgd\|, 2.02 V
+
+Layout
+------
+
+``pa_output`` and ``bias_dac`` are drawn by ``layout/core.py`` (``make layout``). The other blocks are schematics.
+
+.. figure:: pa_output_layout.png
+
+   ``pa_output``, 47,000 um2 with the MIMs on ``vcas`` and ``g_rep``, drawn from ``build/gds/pa_output.gds``
+   (``datasheet`` run). The upper metals and the MIM plates are outlined.
+
+.. figure:: bias_dac_layout.png
+
+   ``bias_dac``, 11,078 um2, drawn from ``build/gds/bias_dac.gds`` (``datasheet`` run). The current units form a 5
+   by 23 array inside a ring of dummies, with the switches, the master, the feed resistor and the 5 pF MIM beside it.
