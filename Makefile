@@ -4,7 +4,7 @@ CONFIG := signoff/pa.toml
 CELL_CONFIGS := signoff/pa_output.toml signoff/bias_dac.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl netlist layout extracted test logic flow system crossings gate-resistance datasheet check clean
+.PHONY: all rtl netlist layout extracted test logic flow system crossings gate-resistance two-tone datasheet check clean
 
 all: rtl netlist layout extracted
 
@@ -61,6 +61,13 @@ gate-resistance: rtl netlist extracted
 		build/gate_resistance/circuit/pa_output.spice
 	cd build/gate_resistance && $(SIGNOFF) sim signoff/pa.toml ac --corner ff_cold --schematic --out build/with
 
+# transistor two-tone at tt beside the envelope model's at the same back-off, recorded in doc/two_tone.csv,
+# outside the sign-off run
+two-tone: extracted
+	rm -rf build/two_tone
+	$(SIGNOFF) sim model/two_tone.toml two_tone --corner tt --out build/two_tone
+	cp build/two_tone/spec/two_tone/tt/two_tone_record.csv doc/two_tone.csv
+
 # the datasheet's runs at every corner with the core extracted, outside the sign-off run, then its figures in doc/.
 # power sweeps 8 dB past its sign-off range to find the input at which a stress row first breaks. signoff refuses
 # --at for a deck that never uses the parameter, so power runs on its own.
@@ -68,7 +75,8 @@ DATASHEET_JOBS ?= 6
 datasheet: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) ac cal -j $(DATASHEET_JOBS) --out build/datasheet/ac_cal
 	$(SIGNOFF) sim $(CONFIG) power --at extend_db=8 -j $(DATASHEET_JOBS) --out build/datasheet/power
-	$(PYTHON_EXE) scripts/plots.py power sparameters iq waveform pa_output bias_dac
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/datasheet/model
+	$(PYTHON_EXE) scripts/plots.py power sparameters iq waveform model pa_output bias_dac
 
 system: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) system --corner tt
