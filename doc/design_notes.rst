@@ -209,6 +209,24 @@ Static search that never left the logic's code
     of 0 in three samples. The two levels now stay one vdd apart around the bit that the logic holds, and the same
     run gives a static code within one step of the logic's code in every sample.
 
+Envelope model
+--------------
+
+A time-grid check that never failed
+    The two-tone reader checks that the transistor run was sampled on a uniform grid. With ``numpy.allclose`` and its
+    default absolute tolerance of 1e-8, steps of 6e-12 s always passed, so a wrong grid would have gone through. The
+    check now uses a relative tolerance alone.
+
+Two-tone record of whole periods
+    Tones at 2.42 and 2.46 GHz hold 60.5 and 61.5 cycles in 25 ns, so a 25 ns record leaks every tone into its
+    neighbouring bins. The transistor two-tone records 50 ns, which holds whole cycles of both, with 20 MHz bins. A
+    75 ns settling time in place of 25 ns moved its IM3 by 0.07 dB (``make two-tone``).
+
+Size of the planted match fault
+    The series match capacitor typed with a length of 14.9 um in place of 24.9 um (0.76 pF against 1.25 pF) lowers
+    the model's P1dB by 1.5 to 2.5 dB. It breaks the 13 dBm row at ff_cold only (12.56 dBm), with ss_hot next at
+    13.11 dBm.
+
 Logic and flow
 --------------
 

@@ -55,12 +55,14 @@ First review
      - high
      - The comparator reports ``valid``, and a strobe without it restarts the search with ``done`` low. ``en`` must
        rise after both supplies are in range.
-     - ``cal_early`` (``en`` raised before the vpa ramp) and the row ``cal_en_early``
+     - ``cal_early`` (``en`` raised before the vpa ramp) and the row ``cal_en_early``, and in ``logic`` six cases
+       with the rail flag late and six with an invalid strobe, one at each bit
    * - R7
      - A new ``en`` after ``done`` kept the old code and could only set bits, so a small drift became a large error.
      - medium
      - Start loads code 32 and clears ``done``.
-     - the logic's own testbench (not built yet, listed as pending)
+     - ``logic``, whose testbench runs every target code alternately from the bottom and the top of the range,
+       and four re-enables after ``done`` with a lower target, and the planted fault ``start_keeps_code``
    * - R8
      - The RF decks changed the code with ``alterparam`` and no ``reset``, so every trial solved the same circuit.
      - medium
@@ -162,4 +164,6 @@ Review of the drawn core
      - medium
      - The model bench prints its gain and AM-PM errors at the fine search levels, and the model gets known-answer
        tests for IM3 and for the sign of its AM-PM.
-     - not built yet, listed as pending with the model
+     - the rows ``model_gain_error`` and ``model_ampm_error`` at every corner, and the tests of the envelope
+       model (a cubic with its analytic IM3, a known AM-PM sign, and the recorded tt sweep, on which a zero or
+       reversed AM-PM fails)

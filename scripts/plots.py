@@ -459,12 +459,16 @@ def draw_model(data, path):
     floor = tone[:, 1].max() - 80
     spectrum.vlines(tone[:, 0], floor, numpy.maximum(tone[:, 1], floor), color="C2")
     spectrum.set_ylim(bottom=floor)
+    amam.set_title("AM-AM", fontsize=9)
+    ampm.set_title("AM-PM", fontsize=9)
+    spectrum.set_title("two tones, model", fontsize=9)
     amam.set_ylabel("gain (dB)")
     ampm.set_ylabel("phase (deg)")
     spectrum.set_ylabel("Pout (dBm)")
     for axes in (amam, ampm):
         axes.set_xlabel("Pin (dBm)")
-    spectrum.set_xlabel(data["two_tone.csv"]["header"][0])
+    offset = data["two_tone.csv"]["header"][0]
+    spectrum.set_xlabel("offset (MHz)" if offset == "offset_mhz" else offset)
     for axes in (amam, ampm, spectrum):
         axes.grid(True, linewidth=0.3)
     amam.legend(fontsize=7)
