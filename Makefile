@@ -83,7 +83,7 @@ system: rtl extracted
 
 check: rtl netlist extracted test
 	@echo "pending rows (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 	$(SIGNOFF) run $(CONFIG)
 	for config in $(CELL_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 

@@ -104,8 +104,9 @@ Supplies
      - reference of the calibration target, from a source whose leakage across the pin is at most 0.1% of 20 uA
        (for example 100 Mohm in parallel with 1 pF)
 
-The quiescent power of all rails at the typical corner after calibration is 63.6 mW. Its share in the calibration
-logic will come from the power report of the logic's OpenROAD flow, which is not built yet.
+The quiescent power of all rails at the typical corner after calibration is 63.6 mW. The calibration logic draws no
+supply current in ngspice, so its share is taken from the power report of its OpenROAD flow, 13.1 uW at 8 MHz, and
+the total stays 63.6 mW.
 
 Calibration timing
 ------------------
@@ -143,6 +144,12 @@ clock (58.8 cycles from the 50% point of ``en`` to that of ``done``, 7.35 us).
 A strobe whose comparator outputs do not differ (``valid`` low) restarts the search from Start with ``done`` low, so
 a decision taken without vpa is never kept. A falling ``en`` during a search returns the logic to idle with the code
 held and ``done`` low.
+
+The logic is implemented on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow``) in 162 cells and 1547 um2
+of cell area. Timed alone at the ss and ff libraries at -40 and 100 C with a 5% derate, its worst setup slack is
+59.49 ns (ss, -40 C) and its worst hold slack 0.191 ns (ff, -40 C) against the 125 ns clock, and it routes with no
+design-rule or antenna violation (``flow``, ``check`` run). Its self-checking testbench passes 98 cases, and its
+reset test in Icarus finds no unknown output (``logic``, ``check`` run).
 
 Electrical characteristics
 --------------------------
@@ -198,13 +205,14 @@ means that every block of the testbench was a schematic, and "model" marks a fig
 labels a row "met on the schematic" whenever any block of its testbench is still a schematic, so it labels the
 extracted figures below that way too.
 
-The Run column names one of two runs.
+The Run column names one of three runs.
 
-- ``check`` is ``make check`` of 2026-12-20, which ran ``signoff run`` on ``signoff/pa.toml``,
+- ``check`` is ``make check`` of 2026-12-21, which ran ``signoff run`` on ``signoff/pa.toml``,
   ``signoff/pa_output.toml`` and ``signoff/bias_dac.toml`` (the README gives its report).
 - ``datasheet`` is ``make datasheet`` of 2026-12-21, which ran ``ac`` and ``cal`` and then ``power`` with
   ``--at extend_db=8`` through ``signoff sim signoff/pa.toml``. Its figures agree with those of ``check`` to every
-  digit that the README records.
+  digit that the README records. It also ran ``model`` at tt for the model's curves.
+- ``two-tone`` is ``make two-tone`` of 2026-12-21, a transistor two-tone at tt beside the model's.
 
 .. list-table::
    :header-rows: 1
@@ -322,14 +330,14 @@ The Run column names one of two runs.
      - extracted
      - system
      - check
-   * - Quiescent power of the calibration logic
+   * - Quiescent power of the calibration logic, 8 MHz, tt library
      -
-     - see the flow
+     - 0.013
      -
      - mW
      - flow
      - flow
-     - not run yet
+     - check
    * - Output-stage Iq error after calibration, nominal and 8 mismatch samples at each corner
      - -4.0 (ff_cold, sample 1)
      - +0.23
@@ -379,29 +387,53 @@ The Run column names one of two runs.
      - comparator_offset
      - check
    * - Envelope model P1dB less the transistors' P1dB
-     -
-     - see the model bench
-     -
+     - -0.16 (ff_cold)
+     - -0.13
+     - -0.06 (ss_hot)
      - dB
      - model
      - model
-     - not run yet
-   * - Envelope model P1dB
-     -
-     - see the model bench
-     -
+     - check
+   * - Envelope model output P1dB
+     - 14.43 (ff_cold)
+     - 16.07
+     - 16.42 (ss_cold)
      - dBm
      - model
      - model
-     - not run yet
+     - check
+   * - Envelope model gain less the transistors' gain, largest at the fine levels
+     - -0.076 (tt)
+     -
+     - -0.033 (ff_cold)
+     - dB
+     - model
+     - model
+     - check
+   * - Envelope model AM-PM less the transistors' AM-PM, largest at the fine levels
+     - -0.23 (ff_cold)
+     - +0.39
+     - +0.39 (tt)
+     - deg
+     - model
+     - model
+     - check
    * - Two-tone IM3 at 6 dB back-off from P1dB
-     -
-     - see the model bench
-     -
+     - -45.3 (ss_hot)
+     - -40.3
+     - -31.0 (ss_cold)
      - dBc
      - model
      - model
-     - not run yet
+     - check
+   * - Two-tone IM3 at the same drive, transistors
+     -
+     - -40.7
+     -
+     - dBc
+     - extracted
+     - two_tone
+     - two-tone
 
 The sign-off report records only the typical and the worst corner of the ``system``, ``trim`` and
 ``comparator_offset`` rows, so the other columns of those rows are empty. The drawn cells are judged on their own at
@@ -462,8 +494,16 @@ the figures.
    ``en`` rises at 8.03 us and ``done`` at 15.38 us with code 23. The current is that of the output stage's drain
    feed coil.
 
-The model's AM-AM and AM-PM against the transistors and its two-tone spectrum will be drawn as ``pa_model.png`` by
-``scripts/plots.py model`` from the ``model`` bench at tt, which is not built yet.
+The envelope model is y = G(\|x\|) exp(j Phi(\|x\|)) x/\|x\|, with G and Phi interpolated from a single-tone
+transistor sweep in 2 dB steps. Its two-tone figure takes two equal tones 40 MHz apart whose total average input
+power is 6 dB below the model's input P1dB. The ``model`` testbench compares it with the transistors at six levels
+0.5 dB apart around P1dB, each off the sweep's grid.
+
+.. figure:: pa_model.png
+
+   AM-AM and AM-PM of the transistor sweep (the model's table), the transistors at the fine levels and the model
+   there, and the model's two-tone spectrum at 6 dB back-off, at tt (``model``, extracted, ``datasheet`` run).
+   The AM-PM is the phase of the output's fundamental against the small-signal phase.
 
 Device stress
 -------------
