@@ -18,9 +18,10 @@ echo "gain_db = $&gain_db"
 echo "k_min = $&k_min"
 echo "delta_max = $&delta_max"
 
-* s-parameters for the datasheet plots, real and imaginary parts
+* s-parameters (real and imaginary parts), K and |delta| for the datasheet plots
+let delta_mag = mag(delta)
 set wr_singlescale
 set wr_vecnames
-wrdata sparameters.txt S_1_1 S_2_1 S_1_2 S_2_2
+wrdata sparameters.txt S_1_1 S_2_1 S_1_2 S_2_2 kfactor delta_mag
 .endc
 .end

@@ -45,14 +45,7 @@ echo "level_columns pin_dbm pout_dbm gain_db pae_pct thin_vgs_max_v thin_vgd_max
 
 * each run settles for 10 cycles, then 4 cycles are measured at 64 points a cycle
 repeat $levels
-  let source_amp = sqrt(400*10^(($pin - 30)/10))
-  set amp = "$&source_amp"
-  alter @vsrc[sin] = [ 0 $amp 2.44g ]
-  tran 6.40369e-12 5.73770e-9 4.09836e-9 6.40369e-12
-  linearize
-  let wt = 2*pi*2.44e9*time
-  let in_phase = 2*mean(v(rf_out)*cos(wt))
-  let quadrature = 2*mean(v(rf_out)*sin(wt))
+.include fundamental.inc
   let pout_w = (in_phase^2 + quadrature^2)/100
   let pin_w = 10^(($pin - 30)/10)
   let pout = 10*log10(pout_w) + 30

@@ -480,8 +480,8 @@ the figures.
 
    \|S21\|, \|S11\| and \|S22\| at tt, and the stability factor K at every corner, from 0.1 to 10 GHz (``ac``,
    extracted, ``datasheet`` run). The gain peaks between 2.85 and 3.07 GHz (23.5 dB at 2.94 GHz at tt), and K has
-   its least value close by, between 2.80 and 3.02 GHz. K is computed from the S-parameters that the testbench
-   writes, and its least value matches the testbench's own ``k_min``.
+   its least value close by, between 2.80 and 3.02 GHz. K is the testbench's own curve, written beside the
+   S-parameters, and its least value is the ``k_min`` that the testbench prints.
 
 .. figure:: pa_iq_calibration.png
 

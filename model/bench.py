@@ -56,19 +56,12 @@ vsrc src 0 dc 0 sin(0 0 2.44g)
 rsrc src rf_in 50
 """
 
-# settle 10 cycles, then fundamental of 4 cycles at 64 points a cycle, as bench/power.sp
+# the fundamental of bench/power.sp, with the source's for the phase
 MEASURE = """\
-  let source_amp = sqrt(400*10^(($pin - 30)/10))
-  set amp = "$&source_amp"
-  alter @vsrc[sin] = [ 0 $amp 2.44g ]
-  tran 6.40369e-12 5.73770e-9 4.09836e-9 6.40369e-12
-  linearize
-  let wt = 2*pi*2.44e9*time
-  let out_i = 2*mean(v(rf_out)*cos(wt))
-  let out_q = 2*mean(v(rf_out)*sin(wt))
+.include {root}/bench/fundamental.inc
   let src_i = 2*mean(v(src)*cos(wt))
   let src_q = 2*mean(v(src)*sin(wt))
-  echo "tone $pin $&out_i $&out_q $&src_i $&src_q"
+  echo "tone $pin $&in_phase $&quadrature $&src_i $&src_q"
 """
 
 COARSE = """\
@@ -86,7 +79,7 @@ set gain_last = 0
 set stop_at = 1000
 repeat {most}
 {measure}
-  let gain = 10*log10((out_i^2 + out_q^2)/100) + 30 - $pin
+  let gain = 10*log10((in_phase^2 + quadrature^2)/100) + 30 - $pin
   set gain_now = "$&gain"
   let runs_next = $runs + 1
   set runs = "$&runs_next"
@@ -227,6 +220,7 @@ class Bench:
         self.folder = Path(folder)
         self.fixture = FIXTURE.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
                                       root=Path(root).resolve())
+        self.measure = MEASURE.format(root=Path(root).resolve())
 
     def simulate(self, name, deck):
         deck_path, log_path = self.folder / f"{name}.sp", self.folder / f"{name}.log"
@@ -239,12 +233,12 @@ class Bench:
         return log_path
 
     def coarse(self):
-        deck = COARSE.format(fixture=self.fixture, source=SINGLE_TONE, measure=MEASURE, first=FIRST_LEVEL_DBM,
+        deck = COARSE.format(fixture=self.fixture, source=SINGLE_TONE, measure=self.measure, first=FIRST_LEVEL_DBM,
                              most=MOST_COARSE_LEVELS, beyond=COARSE_BEYOND_DB, step=COARSE_STEP_DB)
         return read_run(self.simulate("coarse", deck))
 
     def fine(self, name, levels):
-        deck = FINE.format(fixture=self.fixture, source=SINGLE_TONE, measure=MEASURE,
+        deck = FINE.format(fixture=self.fixture, source=SINGLE_TONE, measure=self.measure,
                            levels=" ".join(f"{level:g}" for level in levels))
         code, tones = read_run(self.simulate(name, deck))
         found = [tone.pin_dbm for tone in tones]

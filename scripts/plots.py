@@ -19,7 +19,8 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 LEVEL_COLUMNS = ["pin_dbm", "pout_dbm", "gain_db", "pae_pct", "thin_vgs_max_v", "thin_vgd_max_v", "out_vds_max_v",
                  "cas_vds_max_v", "cas_vgd_max_v", "drv_amp_v", "drv_vds_peak_v"]
-SPARAMETER_HEADER = ["frequency", "S_1_1", "S_1_1", "S_2_1", "S_2_1", "S_1_2", "S_1_2", "S_2_2", "S_2_2"]
+SPARAMETER_HEADER = ["frequency", "S_1_1", "S_1_1", "S_2_1", "S_2_1", "S_1_2", "S_1_2", "S_2_2", "S_2_2", "kfactor",
+                     "delta_mag"]
 WAVEFORM_HEADER = ["time", "code_wave", "done_wave", "vbias_wave", "iq_wave"]
 POWER_FIGURES = ["code", "p1db_dbm", "pae_pct", "h2_dbc", "h3_dbc", "drv_amp_v", "drv_vds_peak_v", "thin_vgs_max_v",
                  "thin_vgd_max_v", "out_vds_max_v", "cas_vds_max_v", "cas_vgd_max_v"]
@@ -165,13 +166,6 @@ def run_folders(runs, bench, corners):
 
 # computed figures
 
-def stability(s11, s21, s12, s22):
-    """Rollett's K and |delta| at each frequency."""
-    delta = s11 * s22 - s12 * s21
-    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
-    return k, abs(delta)
-
-
 def worst_corner(values, lowest=True):
     """The corner of the least (or greatest) value; a tie goes to the first corner given."""
     pick = min if lowest else max
@@ -255,8 +249,8 @@ def load_sparameters(runs, config):
         frequency = table[:, 0]
         if numpy.any(numpy.diff(frequency) <= 0):
             raise DataError(f"{path}: frequencies do not rise")
-        s11, s21, s12, s22 = (table[:, column] + 1j * table[:, column + 1] for column in (1, 3, 5, 7))
-        k, delta = stability(s11, s21, s12, s22)
+        s11, s21, s22 = (table[:, column] + 1j * table[:, column + 1] for column in (1, 3, 7))
+        k, delta = table[:, 9], table[:, 10]
         log = folder / "run.log"
         k_min = need(read_figures(read_text(log)), "k_min", log)
         if abs(k.min() - k_min) > 1e-3 * abs(k_min):

@@ -52,9 +52,9 @@ def build_runs(folder, p1db=None, k_corner=None):
         sparameters = (CASES / "sparameters.txt").read_text()
         log = (CASES / "ac.log").read_text()
         if corner == k_corner:
-            # S12 of 0.2 at 1 GHz: delta = 0.25 - 0.4, K = (1 - 0.5 + 0.0225)/0.8
+            # K of S12 = 0.2 at 1 GHz: delta = 0.25 - 0.4, K = (1 - 0.5 + 0.0225)/0.8
             lines = sparameters.splitlines()
-            lines[1] = lines[1].replace("1.0000000000e-01", "2.0000000000e-01")
+            lines[1] = lines[1].replace("1.2562500000e+00", "6.5312500000e-01")
             sparameters = "\n".join(lines) + "\n"
             log = log.replace("k_min = 1.25625", "k_min = 0.653125")
         (ac / "sparameters.txt").write_text(sparameters)
@@ -74,24 +74,6 @@ def run_main(*args):
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
         status = plots.main(list(args))
     return status, out.getvalue(), err.getvalue()
-
-
-class Stability(unittest.TestCase):
-    def test_known_answer(self):
-        k, delta = plots.stability(numpy.array([0.5]), numpy.array([2.0]), numpy.array([0.1]), numpy.array([0.5]))
-        self.assertAlmostEqual(k[0], 1.25625, places=9)
-        self.assertAlmostEqual(delta[0], 0.05, places=9)
-
-    def test_phase_of_delta_counts(self):
-        # with S11 S22 against S12 S21 turned by 180 degrees, |delta| is 0.45 and K 1.75625
-        k, delta = plots.stability(numpy.array([0.5]), numpy.array([-2.0]), numpy.array([0.1]), numpy.array([0.5]))
-        self.assertAlmostEqual(k[0], 1.75625, places=9)
-        self.assertAlmostEqual(delta[0], 0.45, places=9)
-
-    def test_matched_attenuator(self):
-        k, delta = plots.stability(numpy.zeros(1), numpy.array([0.5j]), numpy.array([0.5j]), numpy.zeros(1))
-        self.assertAlmostEqual(k[0], 2.125, places=9)
-        self.assertAlmostEqual(delta[0], 0.25, places=9)
 
 
 class WorstCorner(unittest.TestCase):
@@ -269,8 +251,7 @@ class Figures(unittest.TestCase):
             ("runs/spec/power/ff_hot_extend_db_8.0/run.log", "level 0.67 17.22", "level 0.67 17.2.2", "not a number"),
             ("runs/spec/power/tt_extend_db_8.0/run.log", "h3_dbc = -20.27\n", "", "prints no h3_dbc"),
             ("runs/spec/ac/tt/sparameters.txt", " S_2_2             S_2_2", " S_2_2", "header"),
-            ("runs/spec/ac/ss_hot/sparameters.txt", "2.0000000000e+00  0.0000000000e+00  1.0000000000e-01",
-             "2.0000000000e+00  0.0000000000e+00  1.5000000000e-01", "least K"),
+            ("runs/spec/ac/ss_hot/sparameters.txt", "4.6180000000e+00", "1.0000000000e+00", "least K"),
             ("runs/spec/cal/tt/calibration.txt", " 2.3000000000e+01 ", " nan ", "not a number"),
             ("runs/spec/cal/tt/run.log", "code = 23", "code = 22", "code 100 ns after done"),
             ("runs/spec/cal/ss_hot_sample_1/run.log", "iq_error_pct = 0.234563", "iq_error_pct = inf",
