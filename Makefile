@@ -21,9 +21,10 @@ netlist: build/netlist/bias_dac.spice
 build/netlist/bias_dac.spice: scripts/bias_dac_netlist.py
 	python3 scripts/bias_dac_netlist.py $@
 
-# drawn core, pa_output and bias_dac
+# drawn cells, one klayout script each
+DRAWN := pa_output bias_dac
 layout:
-	$(PYTHON_EXE) layout/core.py build/gds
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py build/gds || exit 1; done
 
 # magic's per-finger extraction of the drawn cells, merged into multi-finger devices for the amplifier's benches
 extracted: layout

@@ -9,7 +9,7 @@ UNIT_WIDTH = 5.0
 UNIT_LENGTH = 2.0
 SWITCH_WIDTH_PER_UNIT = 0.5
 MINIMUM_WIDTH = 0.42
-# source and drain lengths as drawn in layout/core.py
+# source and drain lengths as drawn in layout/bias_dac.py
 UNIT_DIFFUSION = 0.29
 SHORT_DIFFUSION = 0.36
 
@@ -83,7 +83,7 @@ def netlist():
         "* 5k keeps the bias network off the interstage at rf",
         "xriso vbias g_out vss sky130_fd_pr__res_high_po w=1 l=14.2",
         "",
-        "* wiring comes from the extracted layout, drawn in layout/core.py,",
+        "* wiring comes from the extracted layout, drawn in layout/bias_dac.py,",
         "* whose ring of dummy units has gate, source and drain on vdd and drops out of lvs",
         ".ends bias_dac",
         "",

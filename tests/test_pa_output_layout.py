@@ -7,7 +7,8 @@ import unittest
 import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
-import core  # noqa: E402
+import pa_output  # noqa: E402
+import primitives  # noqa: E402
 
 
 def quiet(*args):
@@ -20,7 +21,7 @@ DRAWN = {}
 def setUpModule():
     DRAWN["folder"] = tempfile.TemporaryDirectory()
     layout = db.Layout()
-    layout.read(core.build(DRAWN["folder"].name, report=quiet)["pa_output"])
+    layout.read(pa_output.build(DRAWN["folder"].name, report=quiet))
     DRAWN["layout"], DRAWN["top"] = layout, layout.cell("pa_output")
 
 
@@ -30,7 +31,7 @@ def tearDownModule():
 
 def region(name):
     """Merged shapes of one layer of the drawn pa_output."""
-    return db.Region(DRAWN["top"].begin_shapes_rec(DRAWN["layout"].layer(*core.LAYERS[name]))).merged()
+    return db.Region(DRAWN["top"].begin_shapes_rec(DRAWN["layout"].layer(*primitives.LAYERS[name]))).merged()
 
 
 class DrawnStress(unittest.TestCase):
@@ -42,9 +43,9 @@ class DrawnStress(unittest.TestCase):
         cls.diffusions = list(thin.merged().each())
         gates = (region("poly") & thin).merged()
         cls.gates = sorted((box.left, box.right) for box in (polygon.bbox() for polygon in gates.each()))
-        plan = core.Plan()
+        plan = pa_output.Plan()
         cls.plan = plan
-        cls.elements, cls.fingers, cls.strips, cls.total = core.thin_row(plan)
+        cls.elements, cls.fingers, cls.strips, cls.total = pa_output.thin_row(plan)
 
     def test_one_thin_diffusion(self):
         self.assertEqual(len(self.diffusions), 1)
@@ -84,11 +85,11 @@ class DrawnStress(unittest.TestCase):
         self.assertLess(abs(replica / output - 1), 0.05)
 
     def test_cascode_sources_over_thin_drains(self):
-        islands = core.cascode_islands(self.plan, self.elements, self.strips)
+        islands = pa_output.cascode_islands(self.plan, self.elements, self.strips)
         drains = [strip.centre for strip in self.strips if strip.kind == "drain"]
         self.assertEqual([x for island in islands for x in island["sources"]], drains)
         gaps = [right["x0"] - left["x1"] for left, right in zip(islands, islands[1:])]
-        self.assertEqual(gaps, [core.ISLAND_GAP] * (len(islands) - 1))
+        self.assertEqual(gaps, [primitives.ISLAND_GAP] * (len(islands) - 1))
         for island, (role, count) in zip(islands, self.elements):
             self.assertEqual(len(island["gates"]), count)
             self.assertEqual(len(island["drains"]), count // 2 + 1)
@@ -108,17 +109,17 @@ class DrawnCascode(unittest.TestCase):
         cls.region = staticmethod(region)
         row = (region("diff") & region("hvi")).bbox()
         cls.bottom, cls.top = row.bottom, row.top
-        cls.plan = core.Plan()
-        elements, _, strips, _ = core.thin_row(cls.plan)
-        cls.islands = core.cascode_islands(cls.plan, elements, strips)
-        cls.stacks = [cls.bottom + height for height in core.stack_heights(cls.plan)]
+        cls.plan = pa_output.Plan()
+        elements, _, strips, _ = pa_output.thin_row(cls.plan)
+        cls.islands = pa_output.cascode_islands(cls.plan, elements, strips)
+        cls.stacks = [cls.bottom + height for height in pa_output.stack_heights(cls.plan)]
 
     def column(self, layer, x, half):
         window = db.Region(db.Box(x - half, self.bottom, x + half, self.top))
         return [polygon.bbox() for polygon in (self.region(layer) & window).each()]
 
     def test_drain_metal1_only_in_pads(self):
-        height = dict((layer, h) for layer, _, h in core.STACK_PADS)["met1"]
+        height = dict((layer, h) for layer, _, h in pa_output.STACK_PADS)["met1"]
         for island in self.islands:
             for x in island["drains"]:
                 boxes = self.column("met1", x, 160)
@@ -126,7 +127,7 @@ class DrawnCascode(unittest.TestCase):
                 self.assertTrue(all(box.height() <= height for box in boxes))
 
     def test_source_li_clear_of_stacks(self):
-        half = core.stack_li_height(self.plan.drain_licons) // 2 + self.plan.source_clearance
+        half = pa_output.stack_li_height(self.plan.drain_licons) // 2 + self.plan.source_clearance
         for island in self.islands:
             for x in island["sources"]:
                 boxes = self.column("li", x, 85)
@@ -138,7 +139,7 @@ class DrawnCascode(unittest.TestCase):
     def test_only_stack_pads_over_the_row(self):
         left, right = self.islands[0]["x0"] - 1000, self.islands[-1]["x1"] + 1000
         window = db.Region(db.Box(left, self.bottom, right, self.top))
-        for layer, width, height in core.STACK_PADS[1:]:
+        for layer, width, height in pa_output.STACK_PADS[1:]:
             shapes = (self.region(layer) & window).each()
             self.assertEqual({(polygon.bbox().width(), polygon.bbox().height()) for polygon in shapes}, {(width, height)})
 
@@ -152,39 +153,39 @@ class DrawnCascode(unittest.TestCase):
 class KnownAnswers(unittest.TestCase):
     def test_finger_gate_ohms(self):
         # 48.2 ohm/sq over 40 squares, a twelfth with both ends contacted, a third with one
-        self.assertAlmostEqual(core.finger_gate_ohms(6, 0.15), 160.667, places=3)
-        self.assertAlmostEqual(core.finger_gate_ohms(6, 0.15, ends=1), 642.667, places=3)
-        self.assertAlmostEqual(core.finger_gate_ohms(24, 0.5), 192.8, places=3)
+        self.assertAlmostEqual(primitives.finger_gate_ohms(6, 0.15), 160.667, places=3)
+        self.assertAlmostEqual(primitives.finger_gate_ohms(6, 0.15, ends=1), 642.667, places=3)
+        self.assertAlmostEqual(primitives.finger_gate_ohms(24, 0.5), 192.8, places=3)
 
     def test_hrpoly_ohms(self):
         # head 345.8312 / 5.8848 plus body 317.3885 * 0.932 / 5.729, forty in parallel
-        self.assertAlmostEqual(core.hrpoly_ohms(0.685, 40), 2.7600, places=3)
-        self.assertAlmostEqual(core.hrpoly_ohms(0.685, 1), 110.400, places=2)
+        self.assertAlmostEqual(primitives.hrpoly_ohms(0.685, 40), 2.7600, places=3)
+        self.assertAlmostEqual(primitives.hrpoly_ohms(0.685, 1), 110.400, places=2)
 
     def test_stress_terms(self):
-        finger = core.Finger("out", 1000, 0)
-        ((_, sa, sb, term),) = core.stress_terms([finger], 150, 3150)
+        finger = pa_output.Finger("out", 1000, 0)
+        ((_, sa, sb, term),) = pa_output.stress_terms([finger], 150, 3150)
         self.assertAlmostEqual(sa, 1.0)
         self.assertAlmostEqual(sb, 2.0)
         self.assertAlmostEqual(term, 1 / 1.075 + 1 / 2.075, places=9)
 
     def test_mismatch_sign_both_orders(self):
-        self.assertAlmostEqual(core.worst_mismatch({"out": 1.0, "rep": 1.1}), 0.1)
-        self.assertAlmostEqual(core.worst_mismatch({"out": 1.1, "rep": 1.0}), -1 / 11)
+        self.assertAlmostEqual(pa_output.worst_mismatch({"out": 1.0, "rep": 1.1}), 0.1)
+        self.assertAlmostEqual(pa_output.worst_mismatch({"out": 1.1, "rep": 1.0}), -1 / 11)
 
     def test_cut_positions(self):
-        self.assertEqual(core.cut_positions(0, 1000, 170, 170), [160, 500, 840])
-        self.assertEqual(core.cut_positions(0, 169, 170, 170), [])
+        self.assertEqual(primitives.cut_positions(0, 1000, 170, 170), [160, 500, 840])
+        self.assertEqual(primitives.cut_positions(0, 169, 170, 170), [])
 
     def test_stack_heights(self):
-        heights = core.stack_heights(core.Plan())
+        heights = pa_output.stack_heights(pa_output.Plan())
         self.assertEqual(len(heights), 14)
         self.assertEqual(heights[0], 950)
-        self.assertEqual(heights[0] + heights[-1], core.Plan().thick_w)
+        self.assertEqual(heights[0] + heights[-1], pa_output.Plan().thick_w)
         self.assertEqual({b - a for a, b in zip(heights, heights[1:])}, {1700})
 
     def test_thin_row_pitch(self):
-        _, fingers, strips, total = core.thin_row(core.Plan())
+        _, fingers, strips, total = pa_output.thin_row(pa_output.Plan())
         drains = [strip.centre for strip in strips if strip.kind == "drain"]
         steps = {right - left for left, right in zip(drains, drains[1:])}
         self.assertIn(1580, steps)
@@ -193,12 +194,12 @@ class KnownAnswers(unittest.TestCase):
 
 class BadInput(unittest.TestCase):
     def refuse(self, **changes):
-        plan = dataclasses.replace(core.Plan(), **changes)
+        plan = dataclasses.replace(pa_output.Plan(), **changes)
         with tempfile.TemporaryDirectory() as folder:
             stale = os.path.join(folder, "pa_output.gds")
             open(stale, "w").close()
-            with self.assertRaises(core.LayoutError) as caught:
-                core.build(folder, plan, report=quiet)
+            with self.assertRaises(primitives.LayoutError) as caught:
+                pa_output.build(folder, plan, report=quiet)
             self.assertFalse([name for name in os.listdir(folder) if name.endswith(".gds")])
         return str(caught.exception)
 
@@ -239,15 +240,15 @@ class BadInput(unittest.TestCase):
         self.assertIn("dummy", self.refuse(dummies=0))
 
     def test_replica_stress_low(self):
-        plan = dataclasses.replace(core.Plan(), groups=(16, 12, 12, 12, 12, 16), dummies=1)
-        _, fingers, _, total = core.thin_row(plan)
-        self.assertLess(core.worst_mismatch(core.stress_means(core.stress_terms(fingers, 150, total))), -0.05)
+        plan = dataclasses.replace(pa_output.Plan(), groups=(16, 12, 12, 12, 12, 16), dummies=1)
+        _, fingers, _, total = pa_output.thin_row(plan)
+        self.assertLess(pa_output.worst_mismatch(pa_output.stress_means(pa_output.stress_terms(fingers, 150, total))), -0.05)
         self.assertIn("over 5%", self.refuse(groups=plan.groups, dummies=1))
 
     def test_replica_stress_high(self):
-        plan = dataclasses.replace(core.Plan(), groups=(2, 4, 34, 34, 4, 2), dummies=1)
-        _, fingers, _, total = core.thin_row(plan)
-        self.assertGreater(core.worst_mismatch(core.stress_means(core.stress_terms(fingers, 150, total))), 0.05)
+        plan = dataclasses.replace(pa_output.Plan(), groups=(2, 4, 34, 34, 4, 2), dummies=1)
+        _, fingers, _, total = pa_output.thin_row(plan)
+        self.assertGreater(pa_output.worst_mismatch(pa_output.stress_means(pa_output.stress_terms(fingers, 150, total))), 0.05)
         self.assertIn("over 5%", self.refuse(groups=plan.groups, dummies=1))
 
 
