@@ -1,7 +1,6 @@
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG := signoff/pa.toml
-CELL_CONFIGS := signoff/pa_output.toml signoff/bias_dac.toml
 export TMPDIR ?= /tmp
 
 .PHONY: all rtl netlist layout extracted test logic flow system crossings gate-resistance two-tone datasheet check clean
@@ -21,16 +20,18 @@ netlist: build/netlist/bias_dac.spice
 build/netlist/bias_dac.spice: scripts/bias_dac_netlist.py
 	python3 scripts/bias_dac_netlist.py $@
 
-# drawn cells, one klayout script each
+# drawn cells, one klayout script and one configuration each; those with fingers are merged for the amplifier
 DRAWN := pa_output bias_dac
+MERGED := pa_output bias_dac
+CELL_CONFIGS := $(DRAWN:%=signoff/%.toml)
+
 layout:
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py build/gds || exit 1; done
 
 # magic's per-finger extraction of the drawn cells, merged into multi-finger devices for the amplifier's benches
 extracted: layout
-	$(SIGNOFF) extract signoff/pa_output.toml pa_output
-	$(SIGNOFF) extract signoff/bias_dac.toml bias_dac
-	for cell in pa_output bias_dac; do \
+	for cell in $(DRAWN); do $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; done
+	for cell in $(MERGED); do \
 		python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 test:

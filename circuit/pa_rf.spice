@@ -1,4 +1,5 @@
 * rf path with its bias network
+.include coil.spice
 .subckt pa_rf rf_in rf_out d0 d1 d2 d3 d4 d5 iref sense ref vdd vpa vss
 
 * rf path
@@ -18,4 +19,15 @@ xlo vpa d_out coil l=2.8n
 xref iref ref vbp ibd vcas vdd vpa vss bias_ref
 xdac d0 d1 d2 d3 d4 d5 vbp vbias g_out vdd vss bias_dac
 xsense vpa sense ref vss sense_pair
+
+* wiring between the drawn cells, estimated until the assembly is drawn and extracted
+* about 0.07 fF/um for a 2 um strap on met3 or met4 and 0.13 fF/um for a 10 um one, fringe included
+cw_g_out g_out vss 8f $ 60 um of 10 um met4 from the driver's out to the output stage's gate
+cw_d_out d_out vss 7f $ 50 um of 10 um met4 from the cascode drains to the match
+cw_vbias vbias vss 14f $ 200 um of 2 um met3 from the dac to the replica gate
+cw_vcas vcas vss 14f $ 200 um of 2 um met3 from the divider to the cascode gates
+cw_ibd ibd vss 14f $ 200 um of 2 um met3 from the bias mirror to the driver
+cw_vbp vbp vss 7f $ 100 um of 2 um met3 from the unit diode to the dac
+cw_sense sense vss 7f $ 100 um of 2 um met3 from the replica drain to the sense resistors
+cw_ref ref vss 7f $ 100 um of 2 um met3 from the reference copy to the reference resistor
 .ends pa_rf

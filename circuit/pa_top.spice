@@ -4,6 +4,14 @@
 xrf rf_in rf_out d0 d1 d2 d3 d4 d5 iref sense ref vdd vpa vss pa_rf
 xcmp cmp_clk sense ref cmp valid vdd vpa vss comparator
 
+* wiring between the drawn cells, estimated until the assembly is drawn and extracted
+* sense and ref run as a matched pair, so their estimates are equal
+cw_cmp_sense sense vss 7f $ 100 um of 2 um met3 from the sense resistors to the comparator
+cw_cmp_ref ref vss 7f $ 100 um of 2 um met3, the same run beside it
+cw_cmp_clk cmp_clk vss 5f $ 100 um of 0.3 um met2 from the logic
+cw_cmp cmp vss 5f $ 100 um of 0.3 um met2 to the logic
+cw_valid valid vss 5f $ 100 um of 0.3 um met2 to the logic
+
 * into the logic
 ain [clk rst_n en cmp valid] [clk_d rst_n_d en_d cmp_d valid_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n

@@ -167,3 +167,53 @@ Review of the drawn core
      - the rows ``model_gain_error`` and ``model_ampm_error`` at every corner, and the tests of the envelope
        model (a cubic with its analytic IM3, a known AM-PM sign, and the recorded tt sweep, on which a zero or
        reversed AM-PM fails)
+
+Review of the remaining cells and the modes
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The 8 MHz clock keeps running into the logic in sleep. About 25 flip-flops draw near 4.6 uA of clock power
+       from vdd, against a 1 uA sleep budget that counts only the flow's leakage figure.
+     - high
+     - The system stops ``clk`` while ``pd`` is high, the sleep bench stops it, and anything left clocked counts
+       with the flow's clocked power.
+     - not built yet: the sleep rows and the datasheet's sequencing rules come with the sleep mode
+   * - E2
+     - With the sources switched off, ``vbias``, ``ibd`` and ``vcas`` decay through diodes in weak inversion. At tt
+       the output stage still draws about 8 uA 10 us after ``pd``, and 1 uA only after about 110 us.
+     - high
+     - ``pd`` also pulls ``vbias``, ``ibd`` and ``vcas`` (through a thick-oxide device) to vss and ``vbp`` to vdd,
+       each within 1 us at ss_cold, and the sleep current is read 10 us after ``pd`` rises.
+     - not built yet: the sleep rows at every corner come with the sleep mode
+   * - E3
+     - A row holding the match capacitor at 1.25 pF within 10% fails a correct cell, because the kit's capacitance
+       corners move a MIM by -12% to +12%.
+     - medium
+     - The ``pa_match`` row divides the extracted series capacitance by that of a kit MIM of the schematic's size
+       in the same deck, within 3%.
+     - the ``match_cap`` row of ``signoff/pa_match.toml`` at tt, ss_cold and ff_hot
+   * - E4
+     - In the low-power mode the sense drop is 0.2 V, so a 9 mV 3-sigma comparator offset is 4.5% of it, and the Iq
+       budget reaches 8.5 to 9.7% against 10%.
+     - medium
+     - The comparator's input pair grows to about four times its area and its 3-sigma offset row tightens to
+       1.125% of the 0.4 V drop (4.5 mV). The offset at the low-power common mode and the low-power trim rows come
+       with the low-power mode.
+     - ``comparator_offset`` (30 samples at tt and ss_cold, comparator extracted); the low-power rows are not
+       built yet
+   * - E5
+     - With ``pd`` falling and ``en`` rising together, or ``lp`` changed during a search, the first strobes come
+       while the bias still settles, and the code ends up to 20% high with ``done`` high.
+     - medium
+     - The logic waits at least 5 us after ``pd`` falls or ``lp`` changes before its first strobe, and a change of
+       ``lp`` during a search returns it to idle with ``done`` low.
+     - not built yet: the logic bench cases and the two ``cal`` cases at ss_cold come with the modes

@@ -135,10 +135,11 @@ class Configuration(unittest.TestCase):
             return corner["process"], corner["temp"], corner["vdd"], corner["params"]["vpa"], corner["res"], corner["cap"]
 
         found = [key(corner) for corner in crossings.load_crossings()]
-        self.assertEqual(len(found), 12)
+        self.assertEqual(len(found), 28)
+        self.assertEqual(len(set(found)), 28)
         combined = set(found) | {key(corner) for corner in locked if corner["name"] in extremes}
         wanted = {(process, temp, vdd, vpa, passives, passives) for process in ("ss", "ff") for temp in (-40, 105)
-                  for vdd, vpa in ((1.62, 3.0), (1.98, 3.6)) for passives in ("low", "high")}
+                  for vdd in (1.62, 1.98) for vpa in (3.0, 3.6) for passives in ("low", "high")}
         self.assertEqual(combined, wanted)
 
 
