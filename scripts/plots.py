@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the datasheet's figures from the runs of make datasheet and writes them into doc/ as PNG files:
 pa_power_sweep.png, pa_sparameters.png, pa_iq_calibration.png, pa_calibration_waveform.png, pa_model.png,
-pa_output_layout.png and bias_dac_layout.png. Every input is read and checked before the first figure is drawn."""
+pa_output_layout.png, bias_dac_layout.png and drawn_cells.png. Every input is read and checked before the first figure is drawn."""
 
 import argparse
 import math
@@ -40,6 +40,7 @@ LAYOUT_LAYERS = [
     ("capm", (89, 44), "#000000", False),
 ]
 SIZE = (6.4, 4.2)
+DRAWN_CELLS = ("pa_output", "bias_dac")
 DPI = 100
 
 
@@ -470,11 +471,10 @@ def draw_model(data, path):
     save(fig, path)
 
 
-def draw_layout(data, path):
+def draw_cell(axes, data, size=9):
     from matplotlib.collections import PolyCollection
     from matplotlib.patches import Patch
 
-    fig, axes = figure()
     handles = []
     for name, colour, filled, polygons in data["shapes"]:
         if filled:
@@ -487,11 +487,31 @@ def draw_layout(data, path):
     axes.set_xlim(left, right)
     axes.set_ylim(bottom, top)
     axes.set_aspect("equal")
+    axes.set_title(f"{data['cell']}, {right - left:.0f} x {top - bottom:.0f} um", fontsize=size)
+    return handles
+
+
+def draw_layout(data, path):
+    fig, axes = figure()
+    handles = draw_cell(axes, data)
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"{data['cell']}, {right - left:.0f} x {top - bottom:.0f} um", fontsize=9)
     axes.legend(handles=handles, fontsize=6, loc="center left", bbox_to_anchor=(1.01, 0.5), frameon=False)
     fig.tight_layout()
+    save(fig, path)
+
+
+def draw_cells(cells, path):
+    """Every drawn cell in a grid, each at its own scale."""
+    columns = math.ceil(len(cells) / 2)
+    fig, grid = figure(2, columns, squeeze=False)
+    for axes in grid.flat[len(cells):]:
+        axes.set_axis_off()
+    for axes, data in zip(grid.flat, cells):
+        handles = draw_cell(axes, data, size=7)
+        axes.tick_params(labelsize=5)
+    fig.legend(handles=handles, fontsize=5, loc="lower center", ncol=len(handles), frameon=False)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     save(fig, path)
 
 
@@ -503,6 +523,7 @@ FIGURES = {
     "model": ("pa_model.png", lambda args, config: load_model(args.runs, config), draw_model),
     "pa_output": ("pa_output_layout.png", lambda args, config: load_layout(args.gds, "pa_output"), draw_layout),
     "bias_dac": ("bias_dac_layout.png", lambda args, config: load_layout(args.gds, "bias_dac"), draw_layout),
+    "cells": ("drawn_cells.png", lambda args, config: [load_layout(args.gds, cell) for cell in DRAWN_CELLS], draw_cells),
 }
 
 

@@ -287,6 +287,28 @@ class Layout(unittest.TestCase):
             self.assertEqual(status, 0, err)
             self.assertLessEqual(png_size(Path(folder) / "bias_dac_layout.png"), (640, 420))
 
+    def test_every_drawn_cell_in_one_figure(self):
+        import klayout.db as db
+
+        with tempfile.TemporaryDirectory() as folder:
+            for name in plots.DRAWN_CELLS:
+                layout = db.Layout()
+                layout.dbu = 0.001
+                cell = layout.create_cell(name)
+                cell.shapes(layout.layer(65, 20)).insert(db.Box(0, 0, 20000, 5000))
+                layout.write(str(Path(folder) / f"{name}.gds"))
+            status, out, err = run_main("cells", "--gds", folder, "--doc", folder)
+            self.assertEqual(status, 0, err)
+            self.assertLessEqual(png_size(Path(folder) / "drawn_cells.png"), (640, 420))
+
+            # one cell missing leaves no figure
+            (Path(folder) / "drawn_cells.png").unlink()
+            (Path(folder) / f"{plots.DRAWN_CELLS[-1]}.gds").unlink()
+            status, out, err = run_main("cells", "--gds", folder, "--doc", folder)
+            self.assertEqual(status, 1)
+            self.assertIn("missing layout", err)
+            self.assertEqual(list(Path(folder).glob("*.png")), [])
+
     def test_missing_or_wrong_cell(self):
         with tempfile.TemporaryDirectory() as folder:
             status, out, err = run_main("pa_output", "--gds", folder, "--doc", folder)
