@@ -2,7 +2,7 @@
 .subckt sense_pair vpa sense ref vss
 
 * 2k units (w 2, l 11.1), ten in parallel for rsense and ten in series for rref
-* 22 um2 each holds the ratio near 0.2% sigma
+* 22 um2 each holds the ratio near 0.24% sigma (body and head terms of the kit)
 xsense0 vpa sense vss sky130_fd_pr__res_high_po w=2 l=11.1
 xsense1 vpa sense vss sky130_fd_pr__res_high_po w=2 l=11.1
 xsense2 vpa sense vss sky130_fd_pr__res_high_po w=2 l=11.1
@@ -29,7 +29,4 @@ xref9 ref_tap9 ref vss sky130_fd_pr__res_high_po w=2 l=11.1
 xkick_sense sense vpa sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
 xkick_ref ref vpa sky130_fd_pr__cap_mim_m3_1 w=75.5 l=75.5
 
-* wire estimates
-cw_sense sense vss 40f
-cw_ref ref vss 40f
 .ends sense_pair
