@@ -51,16 +51,19 @@ crossings: rtl netlist extracted
 	python3 scripts/crossings.py
 
 # ac at ff_cold with the printed poly gate resistances in series at the gates, which the extraction leaves out,
-# in a copy of the project whose drawn cells are their merged extractions; recorded, outside the sign-off run
+# in a copy of the project whose drawn cells are their extractions; recorded, outside the sign-off run
+GATE_CELLS := pa_output pa_driver
 gate-resistance: rtl netlist extracted
 	rm -rf build/gate_resistance && mkdir -p build/gate_resistance/build
 	git ls-files | rsync -a --files-from=- . build/gate_resistance/
 	cp -r build/pa_cal.vvp build/netlist build/gate_resistance/build/
-	cp build/merged/bias_dac.spice build/gate_resistance/circuit/bias_dac.spice
-	cp build/merged/pa_output.spice build/gate_resistance/circuit/pa_output.spice
+	for cell in $(DRAWN); do \
+		if [ -f build/merged/$$cell.spice ]; then netlist=build/merged/$$cell.spice; else netlist=build/extracted/$$cell.spice; fi; \
+		cp $$netlist build/gate_resistance/circuit/$$cell.spice || exit 1; done
 	cd build/gate_resistance && $(SIGNOFF) sim signoff/pa.toml ac --corner ff_cold --schematic --out build/without
-	python3 scripts/gate_resistance.py build/gds/gate_resistance.txt build/merged/pa_output.spice \
-		build/gate_resistance/circuit/pa_output.spice
+	for cell in $(GATE_CELLS); do \
+		python3 scripts/gate_resistance.py $$cell build/gds/$${cell}_gate_resistance.txt build/merged/$$cell.spice \
+			build/gate_resistance/circuit/$$cell.spice || exit 1; done
 	cd build/gate_resistance && $(SIGNOFF) sim signoff/pa.toml ac --corner ff_cold --schematic --out build/with
 
 # transistor two-tone at tt beside the envelope model's at the same back-off, recorded in doc/two_tone.csv,

@@ -503,7 +503,7 @@ def draw_pa_output(layout, plan, report=print):
 def build(folder, plan=None, report=print):
     """pa_output.gds and the gate resistances beside it."""
     target, (_, gate_ohms) = write_cell(folder, "pa_output", lambda layout: draw_pa_output(layout, plan or Plan(), report))
-    with open(f"{folder}/gate_resistance.txt", "w") as file:
+    with open(f"{folder}/pa_output_gate_resistance.txt", "w") as file:
         for name, ohms in gate_ohms.items():
             file.write(f"{name} = {ohms:.4f}\n")
     return target

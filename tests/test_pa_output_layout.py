@@ -95,7 +95,7 @@ class DrawnStress(unittest.TestCase):
             self.assertEqual(len(island["drains"]), count // 2 + 1)
 
     def test_gate_resistance_file(self):
-        with open(os.path.join(DRAWN["folder"].name, "gate_resistance.txt")) as file:
+        with open(os.path.join(DRAWN["folder"].name, "pa_output_gate_resistance.txt")) as file:
             values = dict(line.split(" = ") for line in file.read().splitlines())
         self.assertAlmostEqual(float(values["xin_out"]), 2.0083, places=3)
         self.assertAlmostEqual(float(values["xcas_rep"]), 19.28, places=2)
