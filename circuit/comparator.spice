@@ -26,13 +26,30 @@ xch2n clk_hv clkb_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16
 xch2p clk_hv clkb_hv vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 cw_clk_hv clk_hv vss 10f $ wire estimate
 
+* input sampling
+* the gates hold their inputs on 1 pF from before the tail turns on until the core has reset, so the
+* gate charge that each strobe moves never reaches the 20 kohm ref node, which keeps its kickback for
+* hundreds of ns while sense recovers in 2 ns (without it the larger pair read -1.8 mV at tt, -3.2 mV at ff_hot)
+* strong pull-up opens the switches with clkb_hv, ahead of clk_hv; the long pull-down and 100 fF close
+* them 20 to 60 ns after the strobe, once the tail has come back up
+xswp swg clkb_hv vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn swg clkb_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xswc swg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xsp1 inp swg gp vpa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp2 inn swg gn vpa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold capacitors several times the gate capacitance, so the gates stay put while the sources fall
+xhc1 gp vpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xhc2 gn vpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * strongarm core
 * weak tail keeps the input pair near weak inversion while it integrates, so the latch pair's
 * mismatch is divided by a high gain (a 10 um tail made the latch pair the largest offset term)
-xtail tail clk_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* input pair: one instance each with 32 um2, about 2 mV sigma of offset
-xin1 dp inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xin2 dn inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* drawn as two fingers on either side of the axis
+xtail tail clk_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* input pair: one instance each with 128 um2, about 1 mV sigma of offset; 64/2 rather than 32/4, whose
+* higher overdrive gave 1.4 mV, in one row of 8 um fingers with the tail strips shared between the two
+xin1 dp gp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61
+xin2 dn gn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61
 * cross-coupled pair, long enough to keep its offset small at the input
 xln1 xp xn dp vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xln2 xn xp dn vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -63,8 +80,17 @@ xsr4p qb q sq2 vpa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 p
 * rail check, clocked so that it draws nothing between strobes
 * vok rises during a strobe only while vpa exceeds 0.9*vdd by a pmos threshold (1.9 to 2.8 V over
 * corners and supplies); the divider only conducts during the strobe
-xokr1 vdd gok vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 10 kohm top of the 0.9 divider
-xokr2 gok okd vss sky130_fd_pr__res_high_po w=0.35 l=96 $ 90 kohm bottom of the divider
+* ten equal units of 10.5 kohm, one on top and nine in series below, so the ratio is 0.9 by construction
+xokr1 vdd gok vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xokr2a gok okr1 vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xokr2b okr1 okr2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xokr2c okr2 okr3 vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xokr2d okr3 okr4 vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xokr2e okr4 okr5 vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xokr2f okr5 okr6 vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xokr2g okr6 okr7 vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xokr2h okr7 okr8 vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xokr2i okr8 okd vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 xoks okd clk_lv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider switch
 * wide pair so that vok charges within the strobe at 0.1 V of overdrive
 xok1 okm clkb_hv vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
