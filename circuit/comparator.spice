@@ -24,7 +24,6 @@ xch1p clkb_hv lsq vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as
 * final driver loads four reset devices and the tail
 xch2n clk_hv clkb_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xch2p clk_hv clkb_hv vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-cw_clk_hv clk_hv vss 10f $ wire estimate
 
 * input sampling
 * the gates hold their inputs on 1 pF from before the tail turns on until the core has reset, so the
@@ -37,9 +36,10 @@ xswn swg clkb_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as
 xswc swg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xsp1 inp swg gp vpa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp2 inn swg gn vpa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hold capacitors several times the gate capacitance, so the gates stay put while the sources fall
-xhc1 gp vpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xhc2 gn vpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* hold capacitors several times the gate capacitance, so the gates stay put while the sources fall;
+* their bottom plates sit on the vss rung under the tail
+xhc1 gp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xhc2 gn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * strongarm core
 * weak tail keeps the input pair near weak inversion while it integrates, so the latch pair's
@@ -133,10 +133,4 @@ xdq2n out outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xdq2p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdv2n valid validb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdv2p valid validb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire estimates
-cw_inp inp vss 20f $ wire estimate
-cw_inn inn vss 20f $ wire estimate
-cw_out out vss 10f $ wire estimate
-cw_valid valid vss 10f $ wire estimate
 .ends comparator
