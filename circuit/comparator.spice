@@ -44,8 +44,9 @@ xhc2 gn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * strongarm core
 * weak tail keeps the input pair near weak inversion while it integrates, so the latch pair's
 * mismatch is divided by a high gain (a 10 um tail made the latch pair the largest offset term)
-* drawn as two fingers on either side of the axis
-xtail tail clk_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* drawn as two fingers of 1/4 on either side of the axis, the W/L of one 1/2 finger; 0.5 um fingers fell
+* outside the model's bins under mismatch (negative pclm)
+xtail tail clk_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * input pair: one instance each with 128 um2, about 1 mV sigma of offset; 64/2 rather than 32/4, whose
 * higher overdrive gave 1.4 mV, in one row of 8 um fingers with the tail strips shared between the two
 xin1 dp gp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61

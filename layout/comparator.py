@@ -25,8 +25,8 @@ class ComparatorPlan:
     pair_fingers: int = 8          # each side of the input pair, in units of two fingers sharing a drain
     pair_w: int = 8000
     pair_l: int = 2000
-    tail_w: int = 500              # each of the two tail fingers
-    tail_l: int = 2000
+    tail_w: int = 1000             # each of the two tail fingers
+    tail_l: int = 4000
     latch_n_w: int = 6000
     latch_p_w: int = 4000
     latch_l: int = 1000
@@ -181,7 +181,7 @@ class CoreFrame:
     y_gate_low: int = -2800
     y_clock_low: int = -3500
     tail_top: int = -4500
-    rung: tuple = (-5900, -5560)
+    rung: tuple = (-6300, -5960)
     cap_top: int = -7000
     drain_low: int = 9300         # dp on the left, dn on the right
     drain_high: int = 10000
