@@ -30,7 +30,7 @@ xch2p clk_hv clkb_hv vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16
 * gate charge that each strobe moves never reaches the 20 kohm ref node, which keeps its kickback for
 * hundreds of ns while sense recovers in 2 ns (without it the larger pair read -1.8 mV at tt, -3.2 mV at ff_hot)
 * strong pull-up opens the switches with clkb_hv, ahead of clk_hv; the long pull-down and 100 fF close
-* them 20 to 60 ns after the strobe, once the tail has come back up
+* them 10 to 20 ns after the strobe, once the core has reset
 xswp swg clkb_hv vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswn swg clkb_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xswc swg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7

@@ -4,20 +4,19 @@ import sys
 import klayout.db as db
 
 from primitives import (
-    CUT, END_CAP, FINGER_W_MIN, GRID, HEAD_GAP, HEAD_LICON, HRPOLY_HEAD, HRPOLY_L_MIN, HVNTM, IMPLANT, POLY_END,
-    RING, SD_MIN, THICK_L_MIN, THIN_L_MIN, Drawing, LayoutError, cuts, gate_bar, gate_fingers, gate_head,
-    hrpoly_marks, mim, npc_strip, on_grid, sd_contact, tap_ring, tap_strip, via, via_pad, via_stack, cell_main,
-    write_cell,
+    FINGER_W_MIN, HEAD_GAP, HEAD_LICON, HRPOLY_HEAD, HRPOLY_L_MIN, HVNTM, IMPLANT, POLY_END, RING, SD_MIN,
+    THICK_L_MIN, THIN_L_MIN, Drawing, LayoutError, cuts, finger_gate_ohms, gate_bar, gate_fingers, gate_head,
+    hrpoly_marks, mim, npc_strip, on_grid, sd_contact, tap_ring, tap_strip, via, via_stack, cell_main, write_cell,
 )
 
 TRACK = 400           # met2 track width, as tall as the via pads on it
 PITCH = 700           # between tracks
 STUB = 260            # met1 stub over a source or drain strip
 WIDE_SD = 400         # source and drain strips of the 0.5 um devices, so a gate pad fits between their stubs
-MV_SPACE = 300        # between thick diffusions
 NWELL_TAP = 330       # nwell past an n tap or a thick p diffusion
 HV_NWELL_SPACE = 2000
 HRPOLY_NARROW_SLOT = 190
+DIVIDER_UNITS = 10    # one unit over nine makes the 0.9 divider
 
 
 @dataclasses.dataclass
@@ -31,17 +30,20 @@ class ComparatorPlan:
     latch_p_w: int = 4000
     latch_l: int = 1000
     short_l: int = 500
+    reset_w: int = 2000
+    out_n_w: int = 1000
+    out_p_w: int = 2000
+    switch_w: int = 1000
     thin_l: int = 150
     hold_cap: int = 22000
     swing_cap: int = 7000
     divider_w: int = 350
     divider_l: int = 10500
-    divider_units: int = 10
 
 
 def check_plan(plan):
     for field in dataclasses.fields(plan):
-        if field.name not in ("pair_fingers", "divider_units"):
+        if field.name != "pair_fingers":
             on_grid(getattr(plan, field.name), field.name)
     if plan.pair_fingers < 8 or plan.pair_fingers % 8:
         raise LayoutError(f"{plan.pair_fingers} input fingers a side cannot form ABBA units of two fingers mirrored "
@@ -51,15 +53,13 @@ def check_plan(plan):
             raise LayoutError(f"{name} of {getattr(plan, name)} nm is under the thick-oxide minimum of {THICK_L_MIN} nm")
     if plan.thin_l < THIN_L_MIN:
         raise LayoutError(f"thin gate length {plan.thin_l} nm is under {THIN_L_MIN} nm")
-    for name in ("pair_w", "tail_w", "latch_n_w", "latch_p_w"):
+    for name in ("pair_w", "tail_w", "latch_n_w", "latch_p_w", "reset_w", "out_n_w", "out_p_w", "switch_w"):
         if getattr(plan, name) < FINGER_W_MIN:
             raise LayoutError(f"{name} of {getattr(plan, name)} nm is under {FINGER_W_MIN} nm")
     if plan.divider_w < 350:
         raise LayoutError(f"divider width {plan.divider_w} nm is under the kit's 350 nm for res_high_po")
     if plan.divider_l < HRPOLY_L_MIN:
         raise LayoutError(f"divider unit length {plan.divider_l} nm is under {HRPOLY_L_MIN} nm")
-    if plan.divider_units != 10:
-        raise LayoutError("the 0.9 divider is one unit over nine")
     if min(plan.hold_cap, plan.swing_cap) < 2000:
         raise LayoutError("a mim side is under 2 um")
 
@@ -77,6 +77,11 @@ def pair_order(plan):
 
 
 # devices
+
+def gate_pad(drawing, x, y):
+    cuts(drawing, "mcon", x - 85, y - 85, x + 85, y + 85)
+    drawing.box("met1", x - 145, y - 145, x + 145, y + 145)
+
 
 def island(drawing, kind, x0, y0, w, l, nets, gates, head, widths=None):
     """One diffusion of len(gates) fingers whose strips carry nets; head is "top" or "bottom".
@@ -105,8 +110,7 @@ def island(drawing, kind, x0, y0, w, l, nets, gates, head, widths=None):
                 gate_head(drawing, x, x + l, y0, -1)
                 drawing.box("poly", x, y0 - HEAD_LICON, x + l, y1 + POLY_END)
                 pad_y = y0 - HEAD_GAP - 165
-            cuts(drawing, "mcon", centre - 85, pad_y - 85, centre + 85, pad_y + 85)
-            drawing.box("met1", centre - 145, pad_y - 145, centre + 145, pad_y + 145)
+            gate_pad(drawing, centre, pad_y)
             pads.append((gates[index], centre, pad_y))
             x += l
     drawing.box("diff", x0, y0, x, y1)
@@ -213,11 +217,6 @@ def pair_geometry(plan):
     return strips, gates
 
 
-def gate_pad(drawing, x, y):
-    cuts(drawing, "mcon", x - 85, y - 85, x + 85, y + 85)
-    drawing.box("met1", x - 145, y - 145, x + 145, y + 145)
-
-
 def draw_core_half(drawing, plan, f):
     """Left half of the analog core, carrying the inp side's nets; all at x <= 0 but implant overlaps."""
     order = pair_order(plan)
@@ -280,14 +279,13 @@ def draw_core_half(drawing, plan, f):
     via_stack(drawing, cap_x0 - 1000, f.rung[0] - 300, cap_x0 + 3000, f.rung[1] + 300, "met1", "met3")
 
     # sampling switch on the inp side, in a well of its own
-    switch = island(drawing, "p", f.switch_x, -2600, 1000, plan.short_l, ["inp", "gp"], ["swg"], "top")
+    switch = island(drawing, "p", f.switch_x, -2600, plan.switch_w, plan.short_l, ["inp", "gp"], ["swg"], "top")
     sx0, sy0, sx1, sy1 = switch["box"]
     well_ring = (sx0 - 740, sy0 - 740, sx1 + 740, sy1 + 1100)
     ntap_ring(drawing, *well_ring, metal_sides="l")
     drawing.box("nwell", well_ring[0] - NWELL_TAP, well_ring[1] - NWELL_TAP, well_ring[2] + NWELL_TAP,
                 well_ring[3] + NWELL_TAP)
-    inp_x = switch["strips"][0][1]
-    gp_x = switch["strips"][1][1]
+    (_, inp_x), (_, gp_x) = switch["strips"]
     drop(drawing, gp_x, f.y_gate_high)
     track(drawing, f.y_gate_high, gp_x, -twist_gate)
     track(drawing, f.y_gate_low, min(left_b), -twist_gate)
@@ -321,7 +319,8 @@ def draw_core_half(drawing, plan, f):
                      ["xp", "dp"], ["xn"], "top", widths=[SD_MIN, SD_MIN])
     reset_x0 = latch_x0 - 400 - 3 * WIDE_SD - 2 * plan.short_l
     out_x0 = reset_x0 - 400 - 2 * WIDE_SD - plan.short_l
-    out_n = island(drawing, "n", out_x0, f.n_top - 1000, 1000, plan.short_l, ["vss", "ip"], ["xp"], "top")
+    out_n = island(drawing, "n", out_x0, f.n_top - plan.out_n_w, plan.out_n_w, plan.short_l, ["vss", "ip"], ["xp"],
+                   "top")
     drawing.box("hvntm", out_x0 - HVNTM, f.n_top - plan.latch_n_w - HVNTM, 0, f.n_top + HVNTM)
     (_, xp_x), (_, dp_x) = latch_n["strips"]
     _, xn_x, pad_y = latch_n["pads"][0]
@@ -333,7 +332,7 @@ def draw_core_half(drawing, plan, f):
     to_track(drawing, ip_x, f.n_top, f.y_out)
     to_track(drawing, out_gate_x, pad_y, f.latch_low)
     rung_y = sum(f.rung_high) // 2
-    stub(drawing, vss_x, f.n_top - 1000, rung_y - 145)
+    stub(drawing, vss_x, f.n_top - plan.out_n_w, rung_y - 145)
     gate_pad(drawing, vss_x, rung_y)
 
     # pfet row: half of the latch pair's island, the reset island, the output inverter device
@@ -348,19 +347,19 @@ def draw_core_half(drawing, plan, f):
     column(drawing, xp_x, p0, p_top)
     to_track(drawing, xp_x, p0, f.latch_low)
     to_track(drawing, xn_x, p0 - HEAD_GAP - 165, f.latch_high)
-    reset = island(drawing, "p", reset_x0, p0, 2000, plan.short_l, ["dp", "vpa", "xp"], ["clk_hv", "clk_hv"],
+    reset = island(drawing, "p", reset_x0, p0, plan.reset_w, plan.short_l, ["dp", "vpa", "xp"], ["clk_hv", "clk_hv"],
                    "bottom")
     (_, reset_dp), (_, reset_vpa), (_, reset_xp) = reset["strips"]
     to_track(drawing, reset_dp, p0, f.drain_low)
     to_track(drawing, reset_xp, p0, f.latch_low)
     for _, x, y in reset["pads"]:
         to_track(drawing, x, y, f.y_clock)
-    out_p = island(drawing, "p", out_x0, p0, 2000, plan.short_l, ["vpa", "ip"], ["xp"], "bottom")
+    out_p = island(drawing, "p", out_x0, p0, plan.out_p_w, plan.short_l, ["vpa", "ip"], ["xp"], "bottom")
     (_, out_vpa), _ = out_p["strips"]
     to_track(drawing, ip_x, p0, f.y_out)
     to_track(drawing, out_gate_x, p0 - HEAD_GAP - 165, f.latch_low)
     ring_x, ring_bottom, ring_top = f.p_ring
-    for x, y in ((reset_vpa, p0 + 2000), (out_vpa, p0 + 2000)):
+    for x, y in ((reset_vpa, p0 + plan.reset_w), (out_vpa, p0 + plan.out_p_w)):
         stub(drawing, x, y, ring_top - RING // 2)
     drawing.box("psdm", out_x0 - IMPLANT, p0 - IMPLANT, 0, p_top + IMPLANT)
 
@@ -380,7 +379,7 @@ def draw_core_half(drawing, plan, f):
     via(drawing, f.out_x, f.y_out, "met2", "met3")
     drawing.box("met3", f.out_x - 195, f.y_out, f.out_x + 195, ring_y1 + 800)
     track(drawing, f.y_clock, f.tail_link_x, 0)
-    return {"inp_x": inp_x, "swg_x": swg_x, "strip_x": strip_x, "gate_x": gate_x}
+    return {"swg_x": swg_x}
 
 
 def draw_core_axis(drawing, plan, f):
@@ -445,7 +444,6 @@ CHANNEL_N = ["clkb_hv", "lsq", "lsb", "clk_lv", "clkb_lv", "clk_hv", "swg", "vok
              "any", "both_b", "flag_b", "flag", "outb", "validb"]
 CHANNEL_P = ["clkb_hv", "lsq", "lsb", "okm", "gok", "clk_hv", "swg", "vok", "q", "qb", "ip", "in", "any_b", "any",
              "both_b", "flag_b", "flag", "outb", "validb"]
-POWER = ("vss", "vpa", "vdd")
 
 
 @dataclasses.dataclass
@@ -455,7 +453,7 @@ class LogicFrame:
     spine_x0: int = 8800          # met3 links between the two channels, one a net
     spine_pitch: int = 800
     links: tuple = (("clk_lv", "n", -12300), ("clkb_lv", "n", -1300), ("outb", "p", -13700), ("validb", "p", -13000))
-    swing_cap: tuple = (-25500, 1500)              # left edge, and height above the vss rail
+    swing_cap_place: tuple = (-25500, 1500)        # left edge, and height above the vss rail
 
 
 def row_islands(drawing, spec, x0, y_edge, kind, head, gap):
@@ -470,14 +468,14 @@ def row_islands(drawing, spec, x0, y_edge, kind, head, gap):
     return islands, x
 
 
-def logic_tracks(names, y_first, step):
+def track_heights(names, y_first, step):
     return {name: y_first + step * index for index, name in enumerate(names)}
 
 
 def draw_logic(drawing, plan, frame, core_frame, core):
     f = frame
     y_base = core_frame.ring[2]
-    n_tracks = logic_tracks(CHANNEL_N, y_base + 900 + (len(CHANNEL_N) - 1) * PITCH, -PITCH)
+    n_tracks = track_heights(CHANNEL_N, y_base + 900 + (len(CHANNEL_N) - 1) * PITCH, -PITCH)
     n_edge = max(n_tracks.values()) + 900
     n_top = n_edge + max(w for _, _, w, _ in LOGIC_N)
     vss_rail = (n_top + 500, n_top + 500 + RING)
@@ -486,7 +484,7 @@ def draw_logic(drawing, plan, frame, core_frame, core):
     p_edge = vpa_rail[1] + 500 + max(w for _, _, w, _ in LOGIC_P + [LOGIC_VDD])
     ring_top = p_edge + 800
     well_top = ring_top + RING + NWELL_TAP
-    p_tracks = logic_tracks(CHANNEL_P, well_top + 900, PITCH)
+    p_tracks = track_heights(CHANNEL_P, well_top + 900, PITCH)
     top = max(p_tracks.values()) + 900
 
     n_row, n_end = row_islands(drawing, LOGIC_N, f.x0, n_edge, "n", "bottom", f.island_gap)
@@ -572,7 +570,7 @@ def draw_logic(drawing, plan, frame, core_frame, core):
 
     # the 100 fF on swg over the pfet row, its bottom plate on the ring's left side
     side = plan.swing_cap
-    cap_x0, lift = f.swing_cap
+    cap_x0, lift = f.swing_cap_place
     cap_y0 = vss_rail[1] + lift
     mim(drawing, cap_x0, cap_y0, side, side, margin=1000)
     ring_x = core_frame.ring[0]
@@ -676,7 +674,7 @@ def thin_inverter(drawing, x_gate, y_n, wn, y_p, wp, l, pfet=True):
 
 def draw_thin(drawing, plan, y_base, x_left, x_right, links):
     """Clock buffer, divider switch, output drivers and the divider, in their own ring; returns pins and extent."""
-    tracks = logic_tracks(CHANNEL_THIN, y_base + 900, PITCH)
+    tracks = track_heights(CHANNEL_THIN, y_base + 900, PITCH)
     ring_y0 = max(tracks.values()) + 700
     y_n = ring_y0 + RING + 600
     wn_max, wp_max = 2000, 4000
@@ -703,10 +701,10 @@ def draw_thin(drawing, plan, y_base, x_left, x_right, links):
     pitch = DIVIDER_PITCH
     rx0 = divider_x(plan, x_left)
     ry0 = y_n + 1000
-    heads = [narrow_hrpoly(drawing, rx0 + index * pitch, ry0, l_res, w_res) for index in range(plan.divider_units)]
+    heads = [narrow_hrpoly(drawing, rx0 + index * pitch, ry0, l_res, w_res) for index in range(DIVIDER_UNITS)]
     res_top = ry0 + l_res + 2 * HRPOLY_HEAD
-    hrpoly_marks(drawing, rx0, ry0, rx0 + (plan.divider_units - 1) * pitch + w_res, res_top)
-    for index in range(1, plan.divider_units - 1):
+    hrpoly_marks(drawing, rx0, ry0, rx0 + (DIVIDER_UNITS - 1) * pitch + w_res, res_top)
+    for index in range(1, DIVIDER_UNITS - 1):
         end = 0 if index % 2 else 1
         (xa, ya), (xb, _) = heads[index][1 - end], heads[index + 1][1 - end]
         drawing.box("met1", xa - w_res // 2, ya - 300, xb + w_res // 2, ya + 300)
@@ -775,6 +773,13 @@ def draw_comparator(layout, plan, report=print):
     drawing.label("met2", "inp", x0 - 1300, frame.y_gate_high)
     drawing.label("met2", "inn", -x0 + 1300, frame.y_gate_high)
     top.flatten(-1, True)
+
+    # gates are contacted at one end: the longest finger's poly stays within a few hundred ohm, a ps time constant
+    report(f"input pair units, left to right: {pair_order(plan)}")
+    report("gate resistance, one end contacted (ohm per finger)")
+    for name, width, length in (("input pair", plan.pair_w, plan.pair_l), ("latch nfet", plan.latch_n_w, plan.latch_l),
+                                ("widest logic pfet", max(w for _, _, w, _ in LOGIC_P), plan.short_l)):
+        report(f"  {name:16s} {finger_gate_ohms(width / 1000, length / 1000, ends=1):7.1f}")
     return top
 
 
