@@ -84,9 +84,10 @@ def gate_pad(drawing, x, y):
 
 
 def island(drawing, kind, x0, y0, w, l, nets, gates, head, widths=None):
-    """One diffusion of len(gates) fingers whose strips carry nets; head is "top" or "bottom".
+    """One diffusion of len(gates) fingers whose strips carry nets; head is "top" or "bottom", the side of the pads.
 
-    Draws diffusion, implant, poly, gate heads with a met1 pad each and a met1 column over every strip.
+    Draws diffusion, implant, poly, gate heads at both ends with a met1 pad on the head side, and a met1 column
+    over every strip.
     Returns the strips as (net, x) and the gate pads as (net, x, y).
     """
     if len(nets) != len(gates) + 1:
@@ -102,14 +103,10 @@ def island(drawing, kind, x0, y0, w, l, nets, gates, head, widths=None):
         x += widths[index]
         if index < len(gates):
             centre = x + l // 2
-            if head == "top":
-                gate_head(drawing, x, x + l, y1, +1)
-                drawing.box("poly", x, y0 - POLY_END, x + l, y1 + HEAD_LICON)
-                pad_y = y1 + HEAD_GAP + 165
-            else:
-                gate_head(drawing, x, x + l, y0, -1)
-                drawing.box("poly", x, y0 - HEAD_LICON, x + l, y1 + POLY_END)
-                pad_y = y0 - HEAD_GAP - 165
+            gate_head(drawing, x, x + l, y1, +1)
+            gate_head(drawing, x, x + l, y0, -1)
+            drawing.box("poly", x, y0 - HEAD_LICON, x + l, y1 + HEAD_LICON)
+            pad_y = y1 + HEAD_GAP + 165 if head == "top" else y0 - HEAD_GAP - 165
             gate_pad(drawing, centre, pad_y)
             pads.append((gates[index], centre, pad_y))
             x += l
@@ -185,11 +182,11 @@ class CoreFrame:
     y_gate_low: int = -2800
     y_clock_low: int = -3500
     tail_top: int = -4500
-    rung: tuple = (-6300, -5960)
+    rung: tuple = (-6600, -6260)
     cap_top: int = -7000
     drain_low: int = 9300         # dp on the left, dn on the right
     drain_high: int = 10000
-    rung_high: tuple = (10530, 10870)
+    rung_high: tuple = (8900, 9240)
     n_top: int = 17300
     latch_low: int = 18600        # xp on the left, xn on the right
     latch_high: int = 19300
@@ -236,9 +233,11 @@ def draw_core_half(drawing, plan, f):
     drawing.box("hvntm", x_left - HVNTM, -HVNTM, 0, w + HVNTM)
     gate_fingers(drawing, gate_x[:2 * half_units + 1], l, 0, w)
     npc_strip(drawing, gate_x[0] - 100, 0, 0, -1)
+    npc_strip(drawing, gate_x[0] - 100, 0, w, +1)
     for x in strip_x[:2 * half_units + 1]:
         column(drawing, x, 0, w)
     gate_bar(drawing, gate_x[0], gate_x[0] + l, 0, -1)
+    gate_bar(drawing, gate_x[0], gate_x[0] + l, w, +1)
     # the dummy's gate joins its source and drain on tail, so it is a shorted device
     dummy = gate_x[0] + l // 2
     gate_pad(drawing, dummy, -365)
@@ -246,6 +245,7 @@ def draw_core_half(drawing, plan, f):
     for unit, drain in enumerate(drains):
         first = gate_x[1 + 2 * unit]
         gate_bar(drawing, first, first + SD_MIN + 2 * l, 0, -1)
+        gate_bar(drawing, first, first + SD_MIN + 2 * l, w, +1)
         gate_pad(drawing, drain, -365)
         a_side = order[unit] == "A"
         to_track(drawing, drain, -365, f.y_gate_high if a_side else f.y_gate_low)
@@ -281,7 +281,7 @@ def draw_core_half(drawing, plan, f):
     # sampling switch on the inp side, in a well of its own
     switch = island(drawing, "p", f.switch_x, -2600, plan.switch_w, plan.short_l, ["inp", "gp"], ["swg"], "top")
     sx0, sy0, sx1, sy1 = switch["box"]
-    well_ring = (sx0 - 740, sy0 - 740, sx1 + 740, sy1 + 1100)
+    well_ring = (sx0 - 740, sy0 - 1100, sx1 + 740, sy1 + 1100)
     ntap_ring(drawing, *well_ring, metal_sides="l")
     drawing.box("nwell", well_ring[0] - NWELL_TAP, well_ring[1] - NWELL_TAP, well_ring[2] + NWELL_TAP,
                 well_ring[3] + NWELL_TAP)
@@ -342,7 +342,8 @@ def draw_core_half(drawing, plan, f):
     drawing.box("psdm", latch_x0 - IMPLANT, p0 - IMPLANT, 0, p_top + IMPLANT)
     gate0 = latch_x0 + SD_MIN
     gate_head(drawing, gate0, gate0 + plan.latch_l, p0, -1)
-    drawing.box("poly", gate0, p0 - HEAD_LICON, gate0 + plan.latch_l, p_top + POLY_END)
+    gate_head(drawing, gate0, gate0 + plan.latch_l, p_top, +1)
+    drawing.box("poly", gate0, p0 - HEAD_LICON, gate0 + plan.latch_l, p_top + HEAD_LICON)
     gate_pad(drawing, xn_x, p0 - HEAD_GAP - 165)
     column(drawing, xp_x, p0, p_top)
     to_track(drawing, xp_x, p0, f.latch_low)
@@ -478,10 +479,10 @@ def draw_logic(drawing, plan, frame, core_frame, core):
     n_tracks = track_heights(CHANNEL_N, y_base + 900 + (len(CHANNEL_N) - 1) * PITCH, -PITCH)
     n_edge = max(n_tracks.values()) + 900
     n_top = n_edge + max(w for _, _, w, _ in LOGIC_N)
-    vss_rail = (n_top + 500, n_top + 500 + RING)
+    vss_rail = (n_top + 900, n_top + 900 + RING)
     well_bottom = vss_rail[1] + 500
     vpa_rail = (well_bottom + NWELL_TAP, well_bottom + NWELL_TAP + RING)
-    p_edge = vpa_rail[1] + 500 + max(w for _, _, w, _ in LOGIC_P + [LOGIC_VDD])
+    p_edge = vpa_rail[1] + 900 + max(w for _, _, w, _ in LOGIC_P + [LOGIC_VDD])
     ring_top = p_edge + 800
     well_top = ring_top + RING + NWELL_TAP
     p_tracks = track_heights(CHANNEL_P, well_top + 900, PITCH)
@@ -749,7 +750,7 @@ def draw_comparator(layout, plan, report=print):
     # the logic's guard ring stands on the core's
     top_y = logic["top"]
     for x in (x0, -x0 - RING):
-        tap_strip(drawing, "p", x, y1, x + RING, top_y, contacts=[(x + 85, y1 + 120, x + RING - 85, top_y - 85)])
+        tap_strip(drawing, "p", x, y1, x + RING, top_y, contacts=[(x + 85, y1 + 120, x + RING - 85, top_y - 120)])
     tap_strip(drawing, "p", x0, top_y - RING, -x0, top_y, metal=False,
               contacts=[(x0 + RING + 120, top_y - RING + 85, -x0 - RING - 120, top_y - 85)])
     drawing.box("hvi", x0 - 400, y0 - 400, -x0 + 400, top_y + 400)
