@@ -4,8 +4,8 @@ import sys
 import klayout.db as db
 
 from primitives import (
-    FINGER_W_MIN, HEAD_GAP, HEAD_LICON, HRPOLY_HEAD, HRPOLY_L_MIN, HVNTM, IMPLANT, POLY_END, RING, SD_MIN,
-    THICK_L_MIN, THIN_L_MIN, Drawing, LayoutError, cuts, finger_gate_ohms, gate_bar, gate_fingers, gate_head,
+    FINGER_W_MIN, HEAD_GAP, HEAD_LICON, HRPOLY_HEAD, HRPOLY_L_MIN, HVNTM, IMPLANT, NWELL_ENCLOSE, RING,
+    SD_MIN, THICK_L_MIN, THIN_L_MIN, Drawing, LayoutError, cuts, finger_gate_ohms, gate_bar, gate_fingers, gate_head,
     hrpoly_marks, mim, npc_strip, on_grid, sd_contact, tap_ring, tap_strip, via, via_stack, cell_main, write_cell,
 )
 
@@ -606,9 +606,9 @@ def draw_logic(drawing, plan, frame, core_frame, core):
 
 # thin devices on vdd and the rail check divider, outside the thick-oxide area
 
-THIN_GAP = 1400       # between an inverter's nfet and pfet, where its gate contact sits
+THIN_GAP = 1600       # between an inverter's nfet and pfet, for the gate heads and the well's tap ring
 CHANNEL_THIN = ["clkb_lv", "clk_lv", "outb", "validb", "okd"]
-THIN_X0 = 1600        # first inverter's gate past the ring
+THIN_X0 = 1800        # first inverter's gate past the ring
 THIN_PITCH = 2600
 THIN_DEVICES = [("clkb_lv", "clk", 1000, 2000), ("clk_lv", "clkb_lv", 2000, 4000), ("okd", "clk_lv", 1000, 0),
                 ("out", "outb", 1000, 2000), ("valid", "validb", 1000, 2000)]
@@ -644,49 +644,54 @@ def narrow_hrpoly(drawing, x0, y0, length, width):
     return heads
 
 
-def thin_inverter(drawing, x_gate, y_n, wn, y_p, wp, l, pfet=True):
-    """Thin nfet (and pfet above it) sharing one poly gate, source strips left, output strips right.
+def thin_inverter(drawing, x_gate, y_n, wn, y_p, wp, l, y_link, pfet=True):
+    """Thin nfet (and pfet above it) with separate gates contacted at both ends, source strips left, output right.
 
-    The gate contact sits left of the sources in the gap between the two, so the output column can pass.
+    The heads facing each other reach left past the source strips to one met1 link across the well's tap ring,
+    at y_link, so the output column can pass.
     """
     sd = SD_MIN
     xs, xo = x_gate - sd // 2, x_gate + l + sd // 2
-    rows = [("n", y_n, wn)] + ([("p", y_p, wp)] if pfet else [])
-    for kind, y0, w in rows:
-        drawing.box("diff", x_gate - sd, y0, x_gate + l + sd, y0 + w)
-        drawing.box("nsdm" if kind == "n" else "psdm", x_gate - sd - IMPLANT, y0 - IMPLANT, x_gate + l + sd + IMPLANT,
-                    y0 + w + IMPLANT)
-        column(drawing, xs, y0, y0 + w)
-        column(drawing, xo, y0, y0 + w)
-    top = (y_p + wp) if pfet else (y_n + wn + THIN_GAP // 2 + 300)
-    drawing.box("poly", x_gate, y_n - POLY_END, x_gate + l, top + (POLY_END if pfet else 0))
-    yc = y_n + wn + THIN_GAP // 2
     xc = x_gate - sd - 75 - 165
-    drawing.box("poly", xc - 165, yc - 135, xc + 165, yc + 135)
-    drawing.box("poly", xc, yc - 75, x_gate + l, yc + 75)
-    cuts(drawing, "licon", xc - 85, yc - 85, xc + 85, yc + 85)
-    drawing.box("npc", xc - 185, yc - 185, xc + 185, yc + 185)
-    drawing.box("li", xc - 165, yc - 85, xc + 165, yc + 85)
-    gate_pad(drawing, xc, yc)
+    rows = [("n", y_n, wn, +1)] + ([("p", y_p, wp, -1)] if pfet else [])
+    pads = []
+    for kind, y0, w, inward in rows:
+        y1 = y0 + w
+        drawing.box("diff", x_gate - sd, y0, x_gate + l + sd, y1)
+        drawing.box("nsdm" if kind == "n" else "psdm", x_gate - sd - IMPLANT, y0 - IMPLANT, x_gate + l + sd + IMPLANT,
+                    y1 + IMPLANT)
+        column(drawing, xs, y0, y1)
+        column(drawing, xo, y0, y1)
+        gate_head(drawing, x_gate, x_gate + l, y0, -1)
+        gate_head(drawing, x_gate, x_gate + l, y1, +1)
+        drawing.box("poly", x_gate, y0 - HEAD_LICON, x_gate + l, y1 + HEAD_LICON)
+        edge = y1 if inward > 0 else y0
+        drawing.box("li", xc - 165, edge + inward * (HEAD_GAP + 50), x_gate + l // 2, edge + inward * (HEAD_GAP + 280))
+        pads.append(edge + inward * (HEAD_GAP + 165))
+        gate_pad(drawing, xc, pads[-1])
     if pfet:
+        stub(drawing, xc, pads[0], pads[1], width=290)
         stub(drawing, xo, y_n + wn, y_p)
-    return {"gate": (xc, yc), "out": xo, "source": xs}
+    return {"gate": (xc, y_link if pfet else pads[0]), "out": xo, "source": xs}
 
 
 def draw_thin(drawing, plan, y_base, x_left, x_right, links):
     """Clock buffer, divider switch, output drivers and the divider, in their own ring; returns pins and extent."""
     tracks = track_heights(CHANNEL_THIN, y_base + 900, PITCH)
     ring_y0 = max(tracks.values()) + 700
-    y_n = ring_y0 + RING + 600
+    # heads at the outer ends keep 200 nm of li to the rings above and below
+    y_n = ring_y0 + RING + 650
     wn_max, wp_max = 2000, 4000
-    yc = y_n + wn_max + THIN_GAP // 2
-    y_p = y_n + wn_max + THIN_GAP
-    vdd_rail = (y_p + wp_max + 600, y_p + wp_max + 600 + RING)
+    n_top = y_n + wn_max
+    y_p = n_top + THIN_GAP
+    vdd_rail = (y_p + wp_max + 650, y_p + wp_max + 650 + RING)
+    well_ring_y0 = n_top + 630
+    link_y = well_ring_y0 + RING // 2
     l = plan.thin_l
     x = x_left + RING + THIN_X0
     pins = {}
     for out, gate, wn, wp in THIN_DEVICES:
-        device = thin_inverter(drawing, x, y_n, wn, y_p, wp, l, pfet=bool(wp))
+        device = thin_inverter(drawing, x, y_n, wn, y_p, wp, l, link_y, pfet=bool(wp))
         stub(drawing, device["source"], y_n, ring_y0 + RING // 2)
         if wp:
             stub(drawing, device["source"], y_p + wp, vdd_rail[0] + RING // 2)
@@ -694,8 +699,12 @@ def draw_thin(drawing, plan, y_base, x_left, x_right, links):
         pins.setdefault(out, []).append((device["out"], y_n + wn // 2))
         x += THIN_PITCH
     x_devices = x - THIN_PITCH + l + SD_MIN
-    drawing.box("nwell", x_left + RING + 600, yc + 200, x_devices + 900, vdd_rail[1] + NWELL_TAP)
-    tap_strip(drawing, "n", x_left + RING + 930, vdd_rail[0], x_devices + 570, vdd_rail[1])
+
+    # n taps on vdd round the well, met1 only along the rail so that the gate links and outputs cross the rest
+    well_ring = (x_left + RING + 480, well_ring_y0, x_devices + 640, vdd_rail[1])
+    ntap_ring(drawing, *well_ring, metal_sides="t")
+    drawing.box("nwell", well_ring[0] - NWELL_ENCLOSE, well_ring[1] - NWELL_ENCLOSE, well_ring[2] + NWELL_ENCLOSE,
+                vdd_rail[1] + NWELL_TAP)
 
     # the divider: one unit from vdd to gok, nine in series from gok to okd, in one marked array
     w_res, l_res = plan.divider_w, plan.divider_l
@@ -755,6 +764,8 @@ def draw_comparator(layout, plan, report=print):
               contacts=[(x0 + RING + 120, top_y - RING + 85, -x0 - RING - 120, top_y - 85)])
     drawing.box("hvi", x0 - 400, y0 - 400, -x0 + 400, top_y + 400)
     thin = draw_thin(drawing, plan, top_y + 1000, x0, -x0, LogicFrame().links)
+    # the thick area's ring and the thin block's each close on their own: one tap cannot cross the hvi edge
+    # between them (0.27 um from thin to thick diffusion), so only met1 joins them
     drawing.box("met1", x0, top_y - RING, x0 + RING, thin["ring"][1] + RING)
     vdd_link = logic["vdd_link"]
     vdd_y = sum(thin["vdd_rail"]) // 2
@@ -775,12 +786,17 @@ def draw_comparator(layout, plan, report=print):
     drawing.label("met2", "inn", -x0 + 1300, frame.y_gate_high)
     top.flatten(-1, True)
 
-    # gates are contacted at one end: the longest finger's poly stays within a few hundred ohm, a ps time constant
+    # every gate is contacted at both ends, which leaves a twelfth of the finger's poly strip
     report(f"input pair units, left to right: {pair_order(plan)}")
-    report("gate resistance, one end contacted (ohm per finger)")
-    for name, width, length in (("input pair", plan.pair_w, plan.pair_l), ("latch nfet", plan.latch_n_w, plan.latch_l),
-                                ("widest logic pfet", max(w for _, _, w, _ in LOGIC_P), plan.short_l)):
-        report(f"  {name:16s} {finger_gate_ohms(width / 1000, length / 1000, ends=1):7.1f}")
+    report("gate resistance, both ends contacted (ohm per finger)")
+    widest_thin = max(max(wn, wp) for _, _, wn, wp in THIN_DEVICES)
+    fingers = (("input pair", plan.pair_w, plan.pair_l), ("tail", plan.tail_w, plan.tail_l),
+               ("latch nfet", plan.latch_n_w, plan.latch_l), ("latch pfet", plan.latch_p_w, plan.latch_l),
+               ("widest logic nfet", max(w for _, _, w, _ in LOGIC_N), plan.short_l),
+               ("widest logic pfet", max(w for _, _, w, _ in LOGIC_P), plan.short_l),
+               ("widest thin device", widest_thin, plan.thin_l))
+    for name, width, length in fingers:
+        report(f"  {name:18s} {finger_gate_ohms(width / 1000, length / 1000, ends=2):7.1f}")
     return top
 
 

@@ -88,6 +88,41 @@ class DrawnCell(unittest.TestCase):
         self.assertEqual(len(fingers), 2 * PLAN.pair_fingers + 2)
         self.assertEqual(fingers[0] + fingers[-1] + PLAN.pair_l, 0)
 
+    def poly_contacts(self):
+        return (self.region("licon") & self.region("poly")) - self.region("diff")
+
+    def contacted_ends(self, x0, y0, x1, y1, reach=700):
+        contacts = self.poly_contacts()
+        above = contacts & db.Region(db.Box(x0, y1, x1, y1 + reach))
+        below = contacts & db.Region(db.Box(x0, y0 - reach, x1, y0))
+        return not above.is_empty(), not below.is_empty()
+
+    def test_input_gates_contacted_at_both_ends(self):
+        _, gates = comparator.pair_geometry(PLAN)
+        for x in gates:
+            with self.subTest(finger=x):
+                self.assertEqual(self.contacted_ends(x, 0, x + PLAN.pair_l, PLAN.pair_w), (True, True))
+
+    def test_every_gate_contacted_at_both_ends(self):
+        channels = self.region("poly") & self.region("diff")
+        self.assertGreater(channels.count(), 2 * PLAN.pair_fingers)
+        for channel in channels.each():
+            box = channel.bbox()
+            with self.subTest(gate=str(box)):
+                self.assertEqual(self.contacted_ends(box.left, box.bottom, box.right, box.top), (True, True))
+
+    def test_every_well_in_an_n_tap_ring(self):
+        taps = self.region("tap") & self.region("nsdm")
+        for well in self.region("nwell").each():
+            inside = db.Region()
+            for ring in (taps & db.Region(well)).merged().each():
+                for hole in range(ring.holes()):
+                    inside.insert(db.Polygon(list(ring.each_point_hole(hole))))
+            pfets = self.region("diff") & self.region("psdm") & db.Region(well)
+            with self.subTest(well=str(well.bbox())):
+                self.assertFalse(pfets.is_empty())
+                self.assertTrue((pfets - inside).is_empty())
+
     def test_core_halves_mirror_images(self):
         # everything of the core up to its pfet row's well taps but the three track exchanges on the axis,
         # which cannot be mirrored
