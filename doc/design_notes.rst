@@ -111,6 +111,41 @@ Comparator offset testbench
     sign-off run, gave sigma of 2.18, 2.24 and 2.37 mV. The mean and 3 sigma at ff_hot, -1.64 to +1.92% of the
     sense drop, are a little wider than at the row's two corners and still within the limit.
 
+Kickback of the larger input pair
+    The input pair was grown to four times its area (64 by 2 um in eight fingers a side) so that the 3-sigma offset
+    meets 4.5 mV. Four times the gate area moves four times the charge at each strobe. The 200 ohm ``sense`` node
+    recovers in about 2 ns, but the 20 kohm ``ref`` node with its 11.4 pF holds the kick for about 230 ns, so the
+    offset without mismatch moved to -1.8 mV at tt and -3.2 mV at ff_hot, and 30 samples at tt spread from -5.2 to
+    +1.3 mV (``comparator_offset`` on the schematic). An RC filter of 50 kohm and 1 pF on each gate left +0.8 to
+    +1.3 mV, because the charge returned at reset still reached ``ref``. The gates are now sampled onto 1 pF hold
+    capacitors by thick pfet switches that open before the tail turns on and close after the core has reset. The
+    kick on ``ref`` fell from 38 mV to 1.3 mV, and 30 samples gave -2.87 to +3.47 mV at tt and -2.67 to +3.16 mV at
+    ss_cold on the schematic.
+
+Switches closing during the reset
+    The sampling switches first closed 1 ns after the strobe, while the tail was still conducting, so part of the
+    reset charge leaked through to the inputs. A long pull-down (0.42 by 8 um) and 100 fF on the switch gate now
+    delay the closing by 10 to 20 ns.
+
+Short input fingers against long ones
+    An input pair of 32 by 4 um matched worse than 64 by 2 um for the same area (sigma 1.40 against 1.09 mV at tt,
+    30 samples), because its higher overdrive let the current-factor mismatch count.
+
+Tail fingers in the wrong model bin
+    Tail fingers of 0.5 um drew a negative ``pclm`` from the kit's bin for 0.75 to 1 um fingers in one extracted
+    sample at tt, and ngspice stopped with no figure. Mismatch draws follow the instance order, so the schematic's
+    60 samples never met it. The tail is now two fingers of 1 by 4 um.
+
+Input dummies counted by LVS
+    The input pair's end dummies had their gates on vss and source and drain on ``tail``, which is no shorted
+    device, so netgen counted them. Their gates now sit on ``tail`` and LVS drops them.
+
+Comparator drawing slips
+    A loop variable left from the previous device placed a first-metal strap that shorted vdd to vpa, found by LVS.
+    Via pads of 320 nm on 300 nm tracks left notches, so the tracks are 400 nm wide. Lone third-metal via pads
+    were under the minimum area. Contact heads added at the outer ends of the logic-row gates ran into the rails,
+    and the gaps between rows and rails grew from 500 to 900 nm.
+
 Bias network
 ------------
 
@@ -197,6 +232,14 @@ Resistor units merged with m
     The first merge wrote the forty stopper units as one kit resistor with m=40. ngspice's m on the kit's
     fixed-width resistor wrapper does not reach the element inside it, so the stopper read 110 ohm and the gain fell
     from 20.3 to 13.2 dB (``ac`` at tt). Resistors now stay as drawn.
+
+Sense resistor spread on the extracted cell
+    The same fixed seeds gave a 3-sigma ratio error of -0.86 to +0.72% on the extracted ``sense_pair`` against
+    -0.66 to +0.58% on its schematic (``sense_ratio``, 30 samples at tt). The extraction numbers the units in
+    another order, so each sample draws other values. The kit's resistor mismatch predicts 0.24% sigma for the
+    ratio (a 3-sigma near 0.72%), so the extracted figure is within the scatter of 30 samples. Wider units at the
+    same 2 kohm would shrink the head term, which scales with the inverse square root of the width, if more
+    margin to the 1% row is needed.
 
 Calibration testbench
 ---------------------
