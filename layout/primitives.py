@@ -289,6 +289,32 @@ def mim(drawing, x0, y0, width, length, margin=1000):
     return x1, y1
 
 
+def mim_strips(drawing, x0, y0, width, length, strips, margin=1000, reach=0):
+    """cap_mim_m3_1 whose top plate is reached by met4 strips, one via3 column each, running up out of the capm.
+
+    Magic counts met4 over met3 inside the capm as coupling between the plates, though the capm between them
+    shields it, so a full met4 plate adds about 90 aF per um2 that the kit's model already holds. The strips
+    run on by reach past the bottom plate, where the caller joins them. Returns the strip centres.
+    """
+    if strips < 1:
+        raise LayoutError("a mim needs at least one top plate strip")
+    x1, y1 = x0 + width, y0 + length
+    drawing.box("capm", x0, y0, x1, y1)
+    drawing.box("met3", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+    half = 200
+    span = width - 2 * (140 + 100 + half)
+    if span < 0:
+        raise LayoutError(f"a mim {width} nm wide holds no top plate strip")
+    centres = [x0 + 340 + half + (span * index // max(strips - 1, 1) if strips > 1 else span // 2) for index in range(strips)]
+    centres = [centre - centre % GRID for centre in centres]
+    if strips > 1 and centres[1] - centres[0] < 2 * half + 300:
+        raise LayoutError(f"{strips} top plate strips do not fit a mim {width} nm wide")
+    for centre in centres:
+        drawing.box("met4", centre - half, y0 + 100, centre + half, y1 + margin + reach)
+        cuts(drawing, "via3", centre - 100, y0 + 240, centre + 100, y1 - 240, pitch=500)
+    return centres
+
+
 def hrpoly_unit(drawing, x0, y0, length, width=HRPOLY_W):
     """One res_high_po, 5.73 um wide unless told, body from y0 + head to y0 + head + length; returns the head boxes."""
     x1 = x0 + width
