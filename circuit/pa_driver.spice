@@ -2,10 +2,10 @@
 .subckt pa_driver in d out ibd vdd vss
 
 * input
-* 5 pF keeps the 50 ohm source off the gate bias
-xcin in gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* about 60 ohm to the decoupled bias node sets the input resistance
-xrb gate ibd vss sky130_fd_pr__res_high_po w=20 l=2.5
+* 5 pF keeps the 50 ohm source off the gate bias; bottom plate on the 50 ohm side
+xcin gate in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* about 60 ohm to the decoupled bias node sets the input resistance, three units of the kit's 5.73 um width
+xrb gate ibd vss sky130_fd_pr__res_high_po w=5.73 l=1.94 m=3
 * 20 pF holds the bias node at rf ground behind Rb
 xcbias ibd vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
@@ -17,6 +17,9 @@ xdrv d gate vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.3 nf=160
 * 9 fingers against 160 over the triode device below
 xdiode ibd ibd diode_source vss sky130_fd_pr__nfet_01v8 w=27 l=0.3 nf=9
 + ad=4.35 as=4.35 pd=32.9 ps=32.9
+* the off dummy that joins the driver's and the diode's fingers in one diffusion
+xgap diode_source vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 * the triode drop roughly doubles from -40 to 105 C as mobility falls, so the idle current rises with
 * temperature: less expansion at ff_hot holds the driver's Vgd, more at ff_cold holds P1dB
 xtriode diode_source vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
@@ -27,13 +30,10 @@ xtriode diode_source vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 xcx d vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * step-up interstage
-* 1 pF in series against the 2.25 nH shunt coil at out lifts the gate swing to about 3.5 times the drain swing
-xcs d link sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* about 1.4 ohm series resistor damps the interstage
-xrs link out vss sky130_fd_pr__res_high_po w=400 l=0.4
-
-* wire estimates
-cw_gate gate vss 20f
-cw_d d vss 30f
-cw_out out vss 30f
+* 1 pF in series against the 2.25 nH shunt coil at out lifts the gate swing to about 3.5 times the drain swing;
+* bottom plate on the drain, the lower impedance side
+xcs link d sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* about 1.4 ohm series resistor damps the interstage. A fourth-metal resistor, because 5.73 um poly units
+* would need about 70 in parallel and put some 200 fF of poly on link and out.
+rrs link out sky130_fd_pr__res_generic_m4 w=1 l=29
 .ends pa_driver

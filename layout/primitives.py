@@ -9,7 +9,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "hvi": (75, 20),
-    "hvntm": (125, 20),
+    "hvntm": (125, 20), "met4res": (71, 13),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -289,12 +289,13 @@ def mim(drawing, x0, y0, width, length, margin=1000):
     return x1, y1
 
 
-def mim_strips(drawing, x0, y0, width, length, strips, margin=1000, reach=0):
+def mim_strips(drawing, x0, y0, width, length, strips, margin=1000, reach=0, side=+1):
     """cap_mim_m3_1 whose top plate is reached by met4 strips, one via3 column each, running up out of the capm.
 
     Magic counts met4 over met3 inside the capm as coupling between the plates, though the capm between them
     shields it, so a full met4 plate adds about 90 aF per um2 that the kit's model already holds. The strips
-    run on by reach past the bottom plate, where the caller joins them. Returns the strip centres.
+    run on by reach past the bottom plate, up with side +1 and down with -1, where the caller joins them.
+    Returns the strip centres.
     """
     if strips < 1:
         raise LayoutError("a mim needs at least one top plate strip")
@@ -310,7 +311,10 @@ def mim_strips(drawing, x0, y0, width, length, strips, margin=1000, reach=0):
     if strips > 1 and centres[1] - centres[0] < 2 * half + 300:
         raise LayoutError(f"{strips} top plate strips do not fit a mim {width} nm wide")
     for centre in centres:
-        drawing.box("met4", centre - half, y0 + 100, centre + half, y1 + margin + reach)
+        if side > 0:
+            drawing.box("met4", centre - half, y0 + 100, centre + half, y1 + margin + reach)
+        else:
+            drawing.box("met4", centre - half, y0 - margin - reach, centre + half, y1 - 100)
         cuts(drawing, "via3", centre - 100, y0 + 240, centre + 100, y1 - 240, pitch=500)
     return centres
 

@@ -142,9 +142,17 @@ def merge(text):
             continue
         if line[0] in "CcRr":
             fields = line.split()
-            if len(fields) != 4:
+            if len(fields) == 4:
+                number(fields[3])
+            elif line[0] in "Rr" and len(fields) >= 5 and "=" not in fields[3]:
+                # a kit metal resistor: model, then its width and length
+                parameters = dict(field.partition("=")[::2] for field in fields[4:])
+                if any(not key or not value for key, value in parameters.items()) or not {"w", "l"} <= set(parameters):
+                    raise NetlistError(f"garbled element: {line!r}")
+                for value in parameters.values():
+                    number(value)
+            else:
                 raise NetlistError(f"garbled element: {line!r}")
-            number(fields[3])
             output.append(line)
             continue
         raise NetlistError(f"unexpected line: {line!r}")

@@ -62,6 +62,10 @@ class MergeTest(unittest.TestCase):
         self.assertIn("C0 d s 2.1e-14", merged)
         self.assertIn("C1 g vss 1.5f", merged)
 
+    def test_metal_resistor_stays(self):
+        text = ".subckt cell a b vss\nR0 a b sky130_fd_pr__res_generic_m4 w=1 l=29\n.ends\n"
+        self.assertIn("R0 a b sky130_fd_pr__res_generic_m4 w=1 l=29", merge_fingers.merge(text))
+
     def test_wide_thick_device_is_split_into_equal_copies(self):
         fingers = "\n".join(
             f"X{index} d g s vss sky130_fd_pr__nfet_g5v0d10v5 ad=3.48 pd=24.29 as=3.48 ps=24.29 w=24 l=0.5"
@@ -84,6 +88,9 @@ class MergeTest(unittest.TestCase):
             ".subckt cell d g s vss\nX0 d g s vss sky130_fd_pr__nfet_01v8 w=six l=0.15\n.ends\n",
             ".subckt cell d g s vss\nX0 d g sky130_fd_pr__nfet_01v8 w=6 l=0.15\n.ends\n",
             ".subckt cell d g s vss\nC0 d s\n.ends\n",
+            ".subckt cell a b vss\nR0 a b sky130_fd_pr__res_generic_m4 w=1\n.ends\n",
+            ".subckt cell a b vss\nR0 a b sky130_fd_pr__res_generic_m4 w=one l=29\n.ends\n",
+            ".subckt cell a b vss\nR0 a b sky130_fd_pr__res_generic_m4 w= l=29\n.ends\n",
             ".subckt cell d g s vss\nX0 d g s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15\n",
             "* no cell here\n",
         ):
