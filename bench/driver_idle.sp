@@ -6,7 +6,7 @@ xdut in d out ibd vdd 0 pa_driver
 
 * supply, drain fed through its coil
 vvdd vdd 0 {vdd}
-xld vdd d coil l=1.12n
+xld vdd d coil l=0.72n
 
 * 50 ohm source at rest
 vsrc src 0 dc 0

@@ -2,8 +2,9 @@
 .subckt pa_driver in d out ibd vdd vss
 
 * input
-* 5 pF keeps the 50 ohm source off the gate bias; bottom plate on the 50 ohm side
-xcin gate in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 10 pF keeps the 50 ohm source off the gate bias and, with the 3.4 nH shunt coil at rf_in, matches the input
+* (|S11| from -5 to -15 dB or better); bottom plate on the 50 ohm side
+xcin gate in sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * about 60 ohm to the decoupled bias node sets the input resistance, three units of the kit's 5.73 um width
 xrb gate ibd vss sky130_fd_pr__res_high_po w=5.73 l=1.94 m=3
 * 20 pF holds the bias node at rf ground behind Rb
@@ -26,8 +27,10 @@ xtriode diode_source vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * drain harmonic bypass
-* 2.5 pF shorts the driver's current harmonics, which would otherwise add to the drain swing
-xcx d vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+* 6.8 pF shorts the driver's current harmonics, which would otherwise add to the drain swing. Against the 0.72 nH
+* drain coil it also brings the interstage's upper resonance from about 3 GHz down to 2.5 to 2.7 GHz, where 2.5 pF
+* left the gain peaking 2 to 4 dB above its value at 2.44 GHz with K at its minimum.
+xcx d vss sky130_fd_pr__cap_mim_m3_1 w=58 l=58
 
 * step-up interstage
 * 1 pF in series against the 2.25 nH shunt coil at out lifts the gate swing to about 3.5 times the drain swing;

@@ -8,8 +8,10 @@ xout g_out vbias vcas d_out sense vss pa_output
 xmatch d_out rf_out vss pa_match
 
 * coils
+* input match: shunts the driver's capacitive input at rf_in, ahead of its 10 pF series capacitor
+xlin rf_in vss coil l=3.4n
 * driver drain feed, resonates the drain bypass and the interstage
-xld vdd d_drv coil l=1.12n
+xld vdd d_drv coil l=0.72n
 * shunt coil of the step-up interstage, cold end on the decoupled vbias node
 xlg g_out vbias coil l=2.25n
 * output drain feed, resonates the drain and forms the output match

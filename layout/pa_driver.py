@@ -19,9 +19,9 @@ class DriverPlan:
     diode_fingers: int = 9
     triode_w: int = 5000
     triode_l: int = 1000
-    input_cap: int = 50000
+    input_cap: int = 70000
     bias_cap: int = 100000
-    bypass_cap: int = 35200
+    bypass_cap: int = 58000
     series_cap: int = 22200
     rb_units: int = 3
     rb_l: int = 1940
