@@ -6,7 +6,8 @@ from primitives import RING, LayoutError, Drawing, mim_strips, on_grid, tap_ring
 
 @dataclasses.dataclass
 class MatchPlan:
-    side: int = 24900          # square cap_mim_m3_1, 1.25 pF
+    width: int = 24900         # cap_mim_m3_1 of 24.9 by 24.9 um, 1.25 pF
+    length: int = 24900
     margin: int = 500          # bottom plate past the capm edge
     strap_w: int = 10000       # d_out on met4 and rf_out on met3
     strap_l: int = 8000        # from the plate to the pin
@@ -18,12 +19,12 @@ def check_plan(plan):
     for field in dataclasses.fields(plan):
         if field.name != "strips":
             on_grid(getattr(plan, field.name), field.name)
-    if plan.side < 2000:
-        raise LayoutError(f"mim side {plan.side} nm is too small for its vias")
+    if min(plan.width, plan.length) < 2000:
+        raise LayoutError(f"mim of {plan.width} by {plan.length} nm is too small for its vias")
     if plan.margin < 140:
         raise LayoutError(f"bottom plate margin {plan.margin} nm is under the 140 nm enclosure of capm")
-    if not 1000 <= plan.strap_w <= plan.side - 200:
-        raise LayoutError(f"strap width {plan.strap_w} nm does not fit the {plan.side} nm plate")
+    if not 1000 <= plan.strap_w <= plan.width - 200:
+        raise LayoutError(f"strap width {plan.strap_w} nm does not fit the {plan.width} nm plate")
     if plan.strips < 1:
         raise LayoutError("the top plate needs at least one strip")
     if plan.ring_gap < plan.margin + 1000:
@@ -34,13 +35,14 @@ def draw_pa_match(layout, plan):
     check_plan(plan)
     cell = layout.create_cell("pa_match")
     drawing = Drawing(layout, cell)
-    side, half = plan.side, plan.strap_w // 2
-    centre = side // 2
+    width, length, half = plan.width, plan.length, plan.strap_w // 2
+    centre = width // 2
 
     # series cap, top plate d_out, bottom plate rf_out on the 50 ohm side
-    ring = (-plan.ring_gap - RING, -plan.ring_gap - RING, side + plan.ring_gap + RING, side + plan.ring_gap + RING)
+    ring = (-plan.ring_gap - RING, -plan.ring_gap - RING, width + plan.ring_gap + RING, length + plan.ring_gap + RING)
     top = ring[3] + plan.strap_l
-    centres = mim_strips(drawing, 0, 0, side, side, plan.strips, margin=plan.margin, reach=top - side - plan.margin)
+    centres = mim_strips(drawing, 0, 0, width, length, plan.strips, margin=plan.margin,
+                         reach=top - length - plan.margin)
 
     # straps out through the ring, d_out up on met4 across the strips, rf_out down on met3
     bottom = ring[1] - plan.strap_l
@@ -54,7 +56,7 @@ def draw_pa_match(layout, plan):
     # ports
     drawing.label("met4", "d_out", centre, top - plan.strap_w // 2)
     drawing.label("met3", "rf_out", centre, bottom + plan.strap_w // 2)
-    drawing.label("met1", "vss", ring[0] + RING // 2, centre)
+    drawing.label("met1", "vss", ring[0] + RING // 2, length // 2)
     return cell
 
 

@@ -71,7 +71,10 @@ class Refused(unittest.TestCase):
             self.assertFalse(os.path.exists(os.path.join(folder, "pa_match.gds")))
 
     def test_off_grid_side(self):
-        self.refused(side=24902)
+        self.refused(length=24902)
+
+    def test_mim_too_small(self):
+        self.refused(width=1500)
 
     def test_no_strip(self):
         self.refused(strips=0)
