@@ -40,7 +40,7 @@ LAYOUT_LAYERS = [
     ("capm", (89, 44), "#000000", False),
 ]
 SIZE = (6.4, 4.2)
-DRAWN_CELLS = ("pa_output", "bias_dac", "sense_pair", "comparator")
+DRAWN_CELLS = ("pa_driver", "pa_output", "pa_match", "bias_dac", "sense_pair", "comparator")
 DPI = 100
 
 
