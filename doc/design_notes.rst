@@ -77,6 +77,67 @@ Driver Vgd margin against the drawn core
     cells drawn and extracted, the whole run of ``make check`` gave 1.818 V at ff_hot and a lowest P1dB of 14.58
     dBm (ff_cold), and ``make crossings`` gave 1.924 V and 14.16 dBm at its worst crossings.
 
+Gate resistance and coupling of the drawn driver
+    With the driver drawn at the first cut's values, its drain ``d`` extracted 175 fF (against an estimate of 30 fF)
+    and its gate 171 fF (against 20 fF), with 37 fF between the two, mostly the contact and metal columns beside its
+    160 fingers. ``ac`` at ff_cold with the printed gate resistances in series (the driver's 0.25 ohm and those of
+    ``pa_output``) gave K min 1.25, against 1.98 before the driver was drawn, because the response peaked near 3
+    GHz where K has its minimum. The fourth-metal Rs also falls to about 0.9 ohm at -40 C, which damps the
+    interstage less. Raising Rs to 2.1 ohm left K at 1.25. The retune below brought it to 6.83.
+
+Interstage and input retuned, fourteen attempts
+    The gain peaked at 2.85 to 3.07 GHz, 2.7 to 3.9 dB above its value at 2.44 GHz, and \|S11\| was -4.7 to
+    -5.0 dB on the drawn driver. Each attempt ran ``ac`` and ``power`` on the extracted cells in a copy of the
+    project, with sizes and coils changed in the netlist. P1dB is given as ss_hot / ff_cold / ff_hot.
+
+    1. Rs of 2.1 ohm did not move K with the gate resistance (1.25).
+    2. A 2.6 nH shunt coil put the peak at 2.85 to 2.98 GHz, K with gate resistance 1.78, P1dB 14.68 / 14.85 /
+       15.23 dBm and a thin \|Vgd\| of 1.835 V.
+    3. A 1.4 nH drain coil gave K with gate resistance 1.21.
+    4. A 1.25 pF series capacitor cost 1.1 dB of gain and did not move the peak.
+    5. A 3.2 pF drain bypass put the peak at 2.76 GHz with K 1.83, but P1dB fell to 13.94 dBm at ff_cold.
+    6. A 3.2 nH output coil gave K with gate resistance 0.96.
+    7. A 4.1 pF bypass with a 2.6 nH shunt coil gave 2.7 dB more gain and a 2.53 GHz peak, but 12.61 dBm at ff_cold.
+    8. A 4.1 pF bypass with a 0.9 nH drain coil gave 14.62 / 14.12 / 14.96 dBm, with the peak at 2.85 GHz at ff.
+    9. A 3.2 pF bypass with a 2.4 nH shunt coil gave 13.79 dBm at ff_cold.
+    10. A shunt coil at ``rf_in`` alone matched the input: 3.7 nH gave \|S11\| of -11 to -13 dB, and 3.4 nH with
+        the series input capacitor at 10 pF gave -14 to -20 dB and 0.9 dB more gain.
+    11. Attempt 8 with that input match met every binding row, but left the peak at 2.845 GHz at ff.
+    12. A 5 pF bypass, a 0.8 nH drain coil and a 2.45 nH shunt coil gave 13.93 dBm at ff_cold.
+    13. A 6 pF bypass with a 0.75 nH drain coil put the peak at 2.71 GHz at ff_hot, and gave 14.79 / 14.19 /
+        15.11 dBm.
+    14. A 6.8 pF bypass (58 um square), a 0.72 nH drain coil, the 3.4 nH input shunt coil and a 9.9 pF input
+        capacitor were kept. The peak sits at 2.53 to 2.665 GHz, \|S11\| at -14.7 to -21.0 dB, K with the gate
+        resistances at 6.83 (ff_cold), the gain at ss_hot at 16.5 dB and the thin \|Vgd\| at 1.82 V at ff_hot.
+
+    Shunt coils of 2.4 and 2.55 nH on attempt 14 gave 13.48 and 13.00 dBm at ff_cold, and 2.1 nH gave 15.14 dBm
+    with a thin \|Vgd\| of 1.917 V and a gain of 14.83 dB at ss_hot. Across every attempt the gain and the Vgd
+    margin traded against P1dB at ff_cold. \|S22\| at 2.44 GHz worsened from -4.1 to -7.0 dB to -3.1 to -5.1 dB,
+    which no row holds.
+
+Resistor under the interstage
+    Rs was about 1.4 ohm of res_high_po 400 um wide and 0.4 um long, shorter than the 0.51 um body that Magic
+    accepts. Legal poly units would need about 73 of 5.73 by 0.51 um, about 1960 um2 of poly and some 290 fF on
+    ``link`` and ``out``, past the capacitance that takes the thin \|Vgd\| over its limit. Rs is now the kit's
+    fourth-metal resistor, 1 by 29 um (1.36 ohm at tt), which adds 0.5 fF to ``out`` and about 4 fF to ``link``.
+    It spreads from about 0.9 ohm at ff_cold to 1.9 ohm at ss_hot.
+
+Dummy between the driver and its diode
+    The off finger that joins the driver's and the diode's fingers in one diffusion connects a vss source to the
+    diode's source, so LVS counts it as a device. It is in the schematic as ``xgap``, with its gate on vss.
+
+Match capacitor counted twice
+    Magic extracted the fourth metal over the third inside the match MIM as plate-to-plate coupling, although the
+    MIM's own top plate lies between them, and the series capacitance read 4.0 to 5.0% high (55.7 fF extra,
+    ``match_cap``). The top plate is now reached by three fourth-metal strips, and the ratio reads +0.9 to +1.1%.
+
+Input fault after the driver was drawn
+    The planted slip that wires the driver's gate ahead of its input capacitor was made in the schematic. Once the
+    driver is simulated from its extraction, the slip no longer reaches any testbench, and the amplifier's rows
+    read as not measured because the extraction no longer matched the patched schematic. The fault now sits in the
+    driver's own configuration, where LVS catches it. The match capacitor's slip is planted in the schematic and
+    the layout script alike, so LVS still matches and the model's P1dB row catches it.
+
 Wide thick-oxide device without a model bin
     One nfet_g5v0d10v5 instance above about 1000 um found no model bin in plain ngspice, so the output cascode is two
     equal instances (m=2). The sign-off runs use ngspice's hsa compatibility mode, and trim codes from plain scratch
