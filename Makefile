@@ -81,7 +81,7 @@ datasheet: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) ac cal -j $(DATASHEET_JOBS) --out build/datasheet/ac_cal
 	$(SIGNOFF) sim $(CONFIG) power --at extend_db=8 -j $(DATASHEET_JOBS) --out build/datasheet/power
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/datasheet/model
-	$(PYTHON_EXE) scripts/plots.py power sparameters iq waveform model pa_output bias_dac
+	$(PYTHON_EXE) scripts/plots.py power sparameters iq waveform model pa_output bias_dac cells
 
 system: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) system --corner tt

@@ -154,6 +154,12 @@ reset test in Icarus finds no unknown output (``logic``, ``check`` run).
 Electrical characteristics
 --------------------------
 
+The figures of this datasheet, its curves and its stress tables come from the runs of 2026-12-21 named below, made
+before ``pa_driver``, ``pa_match``, ``sense_pair`` and ``comparator`` were drawn and before the interstage and the
+input were retuned (0.72 nH drain coil, 6.8 pF drain bypass, 3.4 nH input shunt coil). Those runs have not been
+repeated on the drawn circuit, so the figures here describe the earlier circuit. The README gives the sign-off
+figures of the drawn circuit.
+
 The conditions are a 2.44 GHz tone from 50 ohm into a 50 ohm load, with the bias calibrated, at the five corners of
 the specification.
 
@@ -602,7 +608,13 @@ own input P1dB.
 Layout
 ------
 
-``pa_output`` and ``bias_dac`` are drawn by ``layout/core.py`` (``make layout``). The other blocks are schematics.
+Every block but ``bias_ref`` is drawn, each by its own script in ``layout/`` (``make layout``) on the shared shapes
+of ``layout/primitives.py``. The coils are lumped models outside the drawn cells. The two figures below show the
+cells drawn first, and ``drawn_cells.png`` shows all six.
+
+.. figure:: drawn_cells.png
+
+   The six drawn cells, each at its own scale, from ``build/gds/`` (``make layout`` of the final run).
 
 .. figure:: pa_output_layout.png
 

@@ -25,7 +25,7 @@ First review
      - high
      - Series input MIM of about 5 pF ahead of the bias resistor in ``pa_driver``.
      - ``ac`` gain at every corner; the K sweep starts at 0.1 GHz, where the MIM matters; the planted fault
-       ``input_dc_path``
+       ``input_dc_path``, caught by the LVS of the drawn ``pa_driver``
    * - R2
      - Comparator kickback lands on a 20 kohm reference node and a 200 ohm sense node. The reference droops during
        every decision, each trial reads low, and the search ends at code 63.
