@@ -12,6 +12,12 @@ voltage. A StrongARM comparator on vpa compares the replica's drop across a 200 
 the reference current across 20 kohm, and a successive-approximation search in the calibration logic keeps each DAC
 bit while the replica draws less than its 2 mA target. The output device then draws eight times the replica current.
 
+The figures of this datasheet, its curves and its stress tables come from the runs of 2026-12-21 named under
+Electrical characteristics, made before ``pa_driver``, ``pa_match``, ``sense_pair`` and ``comparator`` were drawn and
+before the interstage and the input were retuned (0.72 nH drain coil, 6.8 pF drain bypass, 3.4 nH input shunt coil).
+Those runs have not been repeated on the drawn circuit, so the figures here describe the earlier circuit. The README
+gives the sign-off figures of the drawn circuit.
+
 Block diagram
 -------------
 
@@ -153,12 +159,6 @@ reset test in Icarus finds no unknown output (``logic``, ``check`` run).
 
 Electrical characteristics
 --------------------------
-
-The figures of this datasheet, its curves and its stress tables come from the runs of 2026-12-21 named below, made
-before ``pa_driver``, ``pa_match``, ``sense_pair`` and ``comparator`` were drawn and before the interstage and the
-input were retuned (0.72 nH drain coil, 6.8 pF drain bypass, 3.4 nH input shunt coil). Those runs have not been
-repeated on the drawn circuit, so the figures here describe the earlier circuit. The README gives the sign-off
-figures of the drawn circuit.
 
 The conditions are a 2.44 GHz tone from 50 ohm into a 50 ohm load, with the bias calibrated, at the five corners of
 the specification.

@@ -10,48 +10,57 @@ The output stage is a thin-oxide nfet_01v8 under a thick-oxide nfet_g5v0d10v5 ca
 enough that the thin device stays within its rating while the cascode drain swings well beyond the 1.8 V rating.
 
 ```
-                 vdd                                         vpa
-                  |                                           |
-                coil                                        coil (drain feed)
-                  |                                           |
-rf_in --Cin--+--[ pa_driver ]--Cs--Rs--+-- g_out --[ pa_output: thin + cascode ]-- d_out --[ pa_match ]-- rf_out
-             |                         |                     | vcas
-        Rb to bias                    coil                   |
-                                       |   g_rep --[ replica 1:8, same cascode ]-- sense --Rsense-- vpa
-                 [ bias_dac ]--vbias---+----------^                       |
-                     ^ code[5:0]                         [ comparator on vpa ]-- ref --Rref-- vpa
-                     |                                     | cmp, valid   ^
-                [ pa_cal logic ] <-------------------------+      [ bias_ref ] <-- iref
-                  clk  rst_n  en  -> done
+                    vdd                                              vpa
+                     |                                                |
+                   coil                                             coil (drain feed)
+                     |                                                |
+rf_in --+--Cin--+--[ pa_driver ]--Cs--Rs--+-- g_out --[ pa_output: thin + cascode ]-- d_out --[ pa_match ]-- rf_out
+        |       |                         |                     | vcas
+      coil   Rb to bias                  coil                   |
+        |                                 |   g_rep --[ replica 1:8, same cascode ]-- sense --Rsense-- vpa
+       vss          [ bias_dac ]--vbias---+----------^                       |
+                        ^ code[5:0]                         [ comparator on vpa ]-- ref --Rref-- vpa
+                        |                                     | cmp, valid   ^
+                   [ pa_cal logic ] <-------------------------+      [ bias_ref ] <-- iref
+                     clk  rst_n  en  -> done
 ```
 
 ## Results
 
-The output stage with its replica (`pa_output`) and the bias DAC (`bias_dac`) are drawn and simulated from their
-extracted layouts. The other blocks (driver, match, bias references, sense resistors, comparator and coils) are
-simulated from their schematics with junction areas and estimated wire capacitance. signoff marks a row "met on the
-schematic" whenever any block of its bench is still a schematic, so its report says so for every row below.
+Every block but the bias references (`bias_ref`) is drawn, one klayout.db script a cell in `layout/`, and the
+amplifier's testbenches simulate each drawn cell from its extracted layout. `bias_ref` is drawn with its mode switches
+in the next step, and until then it is simulated from its schematic with junction areas and estimated wiring. The
+coils are bench-level models of parts outside the drawn cells (`circuit/coil.spice`, included by `pa_rf.spice`), and
+the nets between the drawn cells carry estimated wire capacitance in `pa_rf.spice` and `pa_top.spice`, with the
+distance assumed beside each, because the assembly is not drawn yet.
 
-Every figure below was made by `signoff run signoff/pa.toml`, started by `make check` in the project on 2026-12-21,
-in the bench that the last column names. Rows marked with samples ran 8 fixed-seed mismatch samples at each of the
-five corners (40 runs). Stretch rows gate nothing.
+signoff labels a row "met on the schematic" whenever any block of its testbench is still a schematic. `bias_ref` sits
+in every testbench of the RF path and the calibration loop (`ac`, `power`, `cal`, `cal_fast`, `cal_early`, `system`,
+`trim` and `model`), so those rows still read "met on the schematic" although every other block in them is extracted.
+The rows that signoff reports on extracted layouts alone are the `comparator_offset` row of `signoff/pa.toml` (the
+comparator alone, "configured" in its report) and the row of each drawn cell's own configuration ("layout"). The
+logic and flow rows simulate no analog block.
+
+Every figure below was made by `signoff run signoff/pa.toml`, started by `make check` on 2026-12-21 in a clone of
+the project at commit ecf7cc0, whose circuits, layout scripts and testbenches are those of this release. Rows marked
+with samples ran 8 fixed-seed mismatch samples at each of the five corners (40 runs). Stretch rows gate nothing.
 
 | Row | Limit | tt | Worst (corner) | Status | Bench |
 |---|---|---|---|---|---|
-| Output P1dB | at least 13 dBm | 16.07 dBm | 14.58 dBm (ff_cold), 14.84 dBm at ss_hot | met | power |
-| Small-signal gain at 2.44 GHz | at least 14 dB | 19.88 dB | 17.20 dB (ss_hot) | met | ac |
-| PAE at P1dB, both rails | at least 20% | 37.3% | 29.5% (ff_cold) | met | power |
-| PAE at P1dB, typical (stretch) | at least 30% | 37.3% | | met | power |
-| Stability factor K, 0.1 to 10 GHz | above 1 | 7.29 | 3.47 (ff_cold) | met | ac |
-| Stability determinant, 0.1 to 10 GHz | below 1 | 0.964 | 0.975 (ff_cold) | met | ac |
-| Iq after calibration, with samples | within 10% | -2.7 to +2.1% | -4.0% (ff_cold, sample 1) | met | cal |
-| Iq at the reset code 32 (stretch, no limit) | printed | +4.5 to +14.5% | +18.9% (ff_hot, sample 6) | printed | cal |
+| Output P1dB | at least 13 dBm | 16.22 dBm | 14.33 dBm (ff_cold), 14.82 dBm at ss_hot | met | power |
+| Small-signal gain at 2.44 GHz | at least 14 dB | 19.16 dB | 16.51 dB (ss_hot) | met | ac |
+| PAE at P1dB, both rails | at least 20% | 36.6% | 28.2% (ff_cold) | met | power |
+| PAE at P1dB, typical (stretch) | at least 30% | 36.6% | | met | power |
+| Stability factor K, 0.1 to 10 GHz | above 1 | 30.6 | 12.4 (ff_cold) | met | ac |
+| Stability determinant, 0.1 to 10 GHz | below 1 | 0.836 | 0.842 (ss_cold) | met | ac |
+| Iq after calibration, with samples | within 10% | -3.6 to +1.0% | -4.6% (ff_cold, sample 8) | met | cal |
+| Iq at the reset code 32 (stretch, no limit) | printed | | -2.7 to +19.5% over the 40 runs | printed | cal |
 | Calibration time from `en` | at most 64 cycles | 58.8 cycles | 58.8 cycles (every corner) | met | cal |
-| Quiescent power, all rails | at most 100 mW | 63.6 mW | tt only | met | system |
-| Whole circuit gain after its own calibration, typical | at least 14 dB | 20.09 dB | tt only | met | system |
-| Whole circuit gain after its own calibration | at least 14 dB | 20.09 dB | 17.51 dB (ss_hot) | met | system |
-| Envelope model P1dB less the transistors' P1dB | within 1 dB | -0.13 dB | -0.16 dB (ff_cold) | met | model |
-| Two-tone IM3 at 6 dB back-off, model (stretch) | at most -25 dBc | -40.3 dBc | -31.0 dBc (ss_cold) | met | model |
+| Quiescent power, all rails | at most 100 mW | 62.9 mW | tt only | met | system |
+| Whole circuit gain after its own calibration, typical | at least 14 dB | 19.51 dB | tt only | met | system |
+| Whole circuit gain after its own calibration | at least 14 dB | 19.51 dB | 16.90 dB (ss_hot) | met | system |
+| Envelope model P1dB less the transistors' P1dB | within 1 dB | +0.003 dB | -0.09 dB (ss_cold) | met | model |
+| Two-tone IM3 at 6 dB back-off, model (stretch) | at most -25 dBc | -42.8 dBc | -33.8 dBc (ss_hot) | met | model |
 | Logic testbench failures | 0 | 0 | once | met | logic |
 | Logic testbench cases, every target code | at least 64 | 98 | once | met | logic |
 | Unknown output bits after reset, Icarus | 0 | 0 | once | met | logic |
@@ -64,26 +73,42 @@ of the power sweep, up to 3 dB beyond P1dB.
 
 | Row | Limit | tt | Worst (corner) | Bench |
 |---|---|---|---|---|
-| Thin-oxide \|Vgs\| | at most 1.98 V | 1.50 V | 1.67 V (ss_cold) | power |
-| Thin-oxide \|Vgd\| | at most 1.98 V | 1.65 V | 1.82 V (ff_hot) | power |
-| Output input device Vds | at most 1.98 V | 1.12 V | 1.17 V (ff_cold) | power |
-| Cascode Vds | at most 10.5 V | 5.27 V | 5.59 V (ff_cold) | power |
-| Cascode \|Vgd\| | at most 5.5 V | 4.34 V | 4.78 V (ff_hot) | power |
-| Iq after calibration with 100 ns supply ramps and `en` as the supplies reach range | within 10% | +0.24% | -0.83% (ss_hot) | cal_fast |
+| Thin-oxide \|Vgs\| | at most 1.98 V | 1.50 V | 1.62 V (ss_cold) | power |
+| Thin-oxide \|Vgd\| | at most 1.98 V | 1.62 V | 1.82 V (ff_hot) | power |
+| Output input device Vds | at most 1.98 V | 1.12 V | 1.16 V (ff_cold) | power |
+| Cascode Vds | at most 10.5 V | 5.21 V | 5.49 V (ff_hot) | power |
+| Cascode \|Vgd\| | at most 5.5 V | 4.28 V | 4.72 V (ff_hot) | power |
+| Iq after calibration with 100 ns supply ramps and `en` as the supplies reach range | within 10% | -0.86% | -0.86% (tt) | cal_fast |
 | `done` before vpa is in range, with `en` raised before the vpa ramp | 0 | 0 | tt only | cal_early |
-| Logic's code less the code of a static search on the same devices, with samples | within one step | -1 to +1 | -1 and +1 | cal |
-| Iq after the static trim search, mean and 3 sigma of 30 samples | within 7.5% | | -4.35 to +4.77% (ss_cold), -3.70 to +3.36% (ff_hot) | trim |
-| Comparator offset, mean and 3 sigma of 30 samples, share of the 0.4 V sense drop | within 2.25% | -1.66 to +1.43% | -1.55 to +1.43% at ss_cold | comparator_offset |
-| Envelope model output P1dB | at least 13 dBm | 16.07 dBm | 14.43 dBm (ff_cold) | model |
-| Envelope model gain less the transistors' gain, largest at the fine levels | within 0.3 dB | -0.076 dB | -0.076 dB (tt) | model |
-| Envelope model AM-PM less the transistors' AM-PM, largest at the fine levels | within 3 degrees | +0.39 deg | +0.39 deg (tt) | model |
+| Logic's code less the code of a static search on the same devices, with samples | within one step | 0 to +1 | -1 and +1 | cal |
+| Iq after the static trim search, mean and 3 sigma of 30 samples | within 7.5% | | -5.48 to +5.17% (ss_cold), -4.42 to +3.32% (ff_hot) | trim |
+| Comparator offset, mean and 3 sigma of 30 samples, share of the 0.4 V sense drop | within 1.125% | -1.10 to +1.04% | -1.02 to +1.01% at ss_cold | comparator_offset |
+| Envelope model output P1dB | at least 13 dBm | 16.22 dBm | 14.26 dBm (ff_cold) | model |
+| Envelope model gain less the transistors' gain, largest at the fine levels | within 0.3 dB | -0.078 dB | -0.078 dB (tt) | model |
+| Envelope model AM-PM less the transistors' AM-PM, largest at the fine levels | within 3 degrees | +0.40 deg | +0.75 deg (ss_cold) | model |
+| Input reflection \|S11\| at 2.44 GHz (stretch) | at most -10 dB | -17.6 dB | -14.7 dB (ss_hot) | ac |
+| Frequency of the gain's peak (stretch) | 2.2 to 2.7 GHz | 2.575 GHz | 2.53 (ss_cold) to 2.665 GHz (ff_hot) | ac |
+
+The comparator offset row tightened from 2.25% to 1.125% of the sense drop (4.5 mV), the budget of a low-power mode
+that halves the drop (review item E4). It is met with little margin at tt, 0.02% of the drop.
 
 The driver's drain amplitude and peak Vds are printed by `power` without a row, because its drain is fed from vdd
 through a coil and no Vds limit can hold on it at ff (review item D1). Over the sweep up to 3 dB beyond P1dB, the
-amplitude is 0.14 V (ff_cold) to 0.33 V (ss_cold), and the peak Vds is 1.91 V (ss_hot) to 2.22 V (ff_hot). The trimmed
-code of the RF testbenches is 22 at tt, 29 at ss_cold, 23 at ss_hot, 27 at ff_cold and 17 at ff_hot.
+amplitude is 0.13 V (ff_cold) to 0.28 V (ff_hot), and the peak Vds is 1.81 V (ss_hot) to 2.18 V (ff_hot). The trimmed
+code of the RF testbenches is 22 at tt, 29 at ss_cold, 23 at ss_hot, 27 at ff_cold and 17 at ff_hot. \|S22\| at 2.44
+GHz is -3.1 to -5.1 dB, which no row holds.
 
-The run ends SIGNOFF PASS on all three configurations, and the pending list is empty.
+The run ends SIGNOFF PASS on all seven configurations, and the pending list holds only the parts of the next steps.
+
+### Response centred and input matched
+
+The response was tuned high before the driver was drawn: the gain peaked at 2.85 to 3.07 GHz, 2.7 to 3.9 dB above
+its value at 2.44 GHz, where K had its minimum, and \|S11\| at 2.44 GHz was -4.7 to -5.0 dB with the drawn driver.
+Drawing the driver added capacitance at its drain and gate, and with the printed gate resistances in series K fell to
+1.25 at ff_cold. The interstage now resonates near 2.5 GHz with a 6.8 pF drain bypass on a 0.72 nH drain coil, and a
+3.4 nH shunt coil at `rf_in` with a 9.9 pF series capacitor matches the input. The gain peaks at 2.53 to 2.665 GHz,
+\|S11\| is -14.7 to -21.0 dB, the gain at ss_hot is 16.5 dB and K stays at least 12.4. The design notes list the
+fourteen attempts behind this choice.
 
 ### Envelope model
 
@@ -92,22 +117,20 @@ linearly in dB and degrees from a table. The `model` testbench builds the table 
 transistor sweep of the RF path in 2 dB steps (the same trim and the same fundamental measurement as `power`), and
 finds the model's P1dB. It then simulates the transistors at six levels 0.5 dB apart around that input, on a grid 0.25
 dB off the table's, and finds their own P1dB from these levels. The model's gain and AM-PM are compared with the
-transistors' at the same levels, because a single tone alone would pass a wrong or zero AM-PM (review item D5). The
-transistors' AM-PM there reaches -4.5 degrees at tt and -7.4 degrees at ss_cold, so a model with no AM-PM fails its
-row at those corners.
+transistors' at the same levels, because a single tone alone would pass a wrong or zero AM-PM (review item D5).
 
 The two-tone figure takes two equal tones 40 MHz apart whose total average input power is 6 dB below the model's input
 P1dB. `make two-tone` simulates the same two tones on the transistors at tt and records both IM3 figures in
-`doc/two_tone.csv`. On 2026-12-21, at a total input of -8.86 dBm, the transistors gave -40.7 dBc and the model
--40.3 dBc.
+`doc/two_tone.csv`. Its run on 2026-12-21, before the retune, gave -40.7 dBc on the transistors and -40.3 dBc from
+the model at a total input of -8.86 dBm, and it has not been repeated on the drawn circuit.
 
 | Corner | Transistors' P1dB | Model P1dB | Difference | Gain error | AM-PM error | IM3, model |
 |---|---|---|---|---|---|---|
-| tt | 16.20 dBm | 16.07 dBm | -0.13 dB | -0.076 dB | +0.39 deg | -40.3 dBc |
-| ss_cold | 16.50 dBm | 16.42 dBm | -0.08 dB | -0.060 dB | +0.39 deg | -31.0 dBc |
-| ss_hot | 14.84 dBm | 14.77 dBm | -0.06 dB | -0.072 dB | +0.12 deg | -45.3 dBc |
-| ff_cold | 14.59 dBm | 14.43 dBm | -0.16 dB | -0.033 dB | -0.23 deg | -35.8 dBc |
-| ff_hot | 15.10 dBm | 14.94 dBm | -0.16 dB | -0.072 dB | +0.08 deg | -37.6 dBc |
+| tt | 16.21 dBm | 16.22 dBm | +0.003 dB | -0.078 dB | +0.40 deg | -42.8 dBc |
+| ss_cold | 16.47 dBm | 16.38 dBm | -0.09 dB | -0.072 dB | +0.75 deg | -39.6 dBc |
+| ss_hot | 14.91 dBm | 14.82 dBm | -0.09 dB | -0.057 dB | +0.16 deg | -33.8 dBc |
+| ff_cold | 14.33 dBm | 14.26 dBm | -0.07 dB | -0.039 dB | -0.17 deg | -36.0 dBc |
+| ff_hot | 15.23 dBm | 15.18 dBm | -0.05 dB | -0.061 dB | +0.12 deg | -38.5 dBc |
 
 ### Calibration logic
 
@@ -126,7 +149,7 @@ and fast libraries as its corners. `flow/run.py` then times the routed database 
 at -40 and 100 C loaded alone and a 5% derate. The logic has 162 cells in 1547 um2 (110 cells before the hold repair)
 and draws 13.1 uW at 8 MHz in the flow's power report at the tt library, with OpenSTA's default input activity. It
 draws no supply current in ngspice, so this is added to the quiescent power of the `system` run, and the total stays
-63.6 mW.
+62.9 mW.
 
 ### Planted faults
 
@@ -135,53 +158,93 @@ failing one. All four were caught in the run above.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `input_dc_path` | the driver gate wired ahead of the input capacitor | `gain` |
-| `output_match_cap` | the series match capacitor typed 14.9 um long in place of 24.9 um (0.76 pF) | `model_p1db_dbm`, 12.56 dBm at ff_cold |
+| `input_dc_path` | the driver gate wired ahead of the input capacitor in the schematic | LVS of `pa_driver` |
+| `output_match_cap` | the series match capacitor typed 14.9 um long in place of 24.9 um (0.76 pF), in the schematic and the layout script alike | `model_p1db_dbm`, at ff_cold |
 | `start_keeps_code` | a new calibration does not load the reset code | `logic_failures` |
 | `replica_finger_drain` | one replica finger pair's drain strapped to the output drain in the layout script | LVS of `pa_output` |
 
+Since the driver is simulated from its extraction, a slip in its schematic alone no longer reaches the amplifier's
+testbenches, so `input_dc_path` now runs in the driver's own configuration, where LVS refuses it.
+
 ### Drawn cells
 
-Each drawn cell has a configuration of its own, whose rows are judged on that cell alone at tt, ss_cold and ff_hot,
-with zero DRC errors in KLayout's deck and Magic's full rules and an LVS match. The figures come from
-`signoff run signoff/pa_output.toml` and `signoff run signoff/bias_dac.toml` in the same `make check`.
+Each drawn cell has a configuration of its own, `signoff/CELL.toml`, whose row is judged on that cell alone at tt,
+ss_cold and ff_hot, with zero DRC errors in KLayout's deck and Magic's full rules and an LVS match. The figures come
+from `signoff run` of those configurations in the same `make check`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Cell |
-|---|---|---|---|---|---|
-| Output-to-replica current ratio against 8, drains at their quiescent voltages | within 3% | +0.44% | +0.33% | +0.66% | pa_output |
-| Code steps of the master current, smallest to largest, over codes 0 to 63 | above 0, at most 2% | 0.87 to 1.91% | 0.87 to 1.91% | 0.88 to 1.92% | bias_dac |
+| Cell | Area | Wiring | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| pa_driver | 35,068 um2 | 475 fF | idle drain current with 36 uA into `ibd` | 1.37 to 1.70 mA | 1.494 mA | 1.409 mA | 1.566 mA |
+| pa_output | 47,000 um2 | 3,198 fF | output-to-replica current ratio against 8, drains at their quiescent voltages | within 3% | +0.44% | +0.33% | +0.66% |
+| pa_match | 1,619 um2 | 39 fF | series capacitance at 2.44 GHz against a kit MIM of the schematic's size | within 3% | +0.99% | +0.88% | +1.12% |
+| bias_dac | 11,078 um2 | 1,189 fF | code steps of the master current over codes 0 to 63, smallest to largest | above 0, at most 2% | 0.87 to 1.91% | 0.87 to 1.91% | 0.88 to 1.92% |
+| sense_pair | 17,614 um2 | 1,242 fF | Rref/Rsense against 100, mean and 3 sigma of 30 samples | within 1% | -0.86 to +0.72% | -0.87 to +0.73% | -0.85 to +0.72% |
+| comparator | 7,375 um2 | 602 fF | offset without mismatch, from the layout's asymmetry | within 1 mV | -0.09 mV | -0.03 mV | -0.16 mV |
 
-The `dac_step` testbench reads the master current through a copy of the master's two fingers, whose drain a bench
-follower holds at `vbias`, because a device inside the extracted cell cannot be probed. The largest step is the
-first, one unit over the 52 of the pedestal.
+The wiring column is Magic's capacitance of the cell's nets, which includes the plate-to-plate overlap that it reports
+over the MIMs of `sense_pair`. The `pa_output` and `bias_dac` rows are the same, to every printed digit, as before the
+layout script was split by cell, and their drawings are identical shape for shape.
 
-Both cells are drawn by `layout/core.py` from the kit's layers. `pa_output` is 47,000 um2 with 3,198 fF of
-extracted wiring, and `bias_dac` is 11,078 um2 with 1,189 fF.
+![The six drawn cells](doc/drawn_cells.png)
 
+- `pa_driver`: the 160 driver fingers of 3 um at L 0.3 and the 9 diode fingers share one diffusion, with a dummy
+  at each end and one between them, so the 160:9 copy keeps its ratio. The triode device sits beside the diode.
+  Gates are contacted on bars at both ends. The input MIM, Rb (three res_high_po units) and the 20 pF `ibd` MIM are
+  below the row, and the drain bypass, the series MIM and Rs above it. Rs is the kit's fourth-metal resistor (1 by 29
+  um, 1.36 ohm at tt), because legal poly units would have put some 290 fF on the interstage.
 - `pa_output`: the 80 output and 10 replica fingers of 6 um share one continuous thin diffusion with two dummy
   fingers at each end. The replica is five finger pairs, each sharing its `mid_rep` drain, between output groups of
   4, 24, 12, 12, 24 and 4 fingers, so every boundary is a shared vss source. The mean stress term
   1/(SA + 0.5 L) + 1/(SB + 0.5 L) is 0.10374 per um for the replica and 0.10267 per um for the output fingers
   (+1.05%), which a test holds within 5%. Each cascode finger of 24 um sits above a thin finger, one diffusion
-  island per group. Its drains rise through sparse contact stacks to fourth metal, so the drain and source strips
-  never run side by side, which holds the drain-to-source wiring capacitance to 54 fF. Gates are contacted at both
-  ends, and the poly gate resistance is 2.01 ohm (output), 16.1 ohm (replica), 2.41 ohm (output cascode) and
-  19.3 ohm (replica cascode). The MIMs on `vcas` and `g_rep` sit beside the rows.
-- `bias_dac`: the 115 current units form a 5 by 23 array in one n-well inside a ring of 60 dummy units. Bit 0 is at
-  the centre and every other bit is placed in point-symmetric pairs, with the pedestal filling the rest. Each bit's
-  switches sit in their own n-well tied to the bit's unit drain, beside the array with the inverters, the master,
-  the 5 kohm feed and the 5 pF MIM.
+  island per group, and its drains rise through sparse contact stacks to fourth metal, which holds the
+  drain-to-source wiring capacitance to 54 fF.
+- `pa_match`: the 1.25 pF MIM, its top plate on `d_out` reached by three fourth-metal strips and its bottom plate on
+  `rf_out`, the 50 ohm side. A solid fourth-metal plate over the MIM was extracted as extra plate-to-plate
+  capacitance and read 4 to 5% high.
+- `bias_dac`: the 115 current units form a 5 by 23 array in one n-well inside a ring of 60 dummy units, every bit
+  placed point-symmetric about the centre, with the switches, inverters, master, 5 kohm feed and 5 pF MIM beside it.
+- `sense_pair`: the 20 units of 2 by 11.1 um in one row with a shorted dummy at each end, `sense` and `ref` units in
+  the order s r r s s r r s, so the two sets share their centroid. The two 11.4 pF MIMs sit left and right, mirrored
+  about the array's centre, with equal straps to vpa.
+- `comparator`: the left half of the core is drawn once and mirrored, with the nets exchanged. The input pair is one
+  diffusion in the order ABBA BAAB with a dummy at each end. The tail and the hold capacitors sit below it, the latch
+  nfets above, and the pfets in their own ringed well. The thick-oxide logic is an nfet row and a pfet row, and the
+  thin clock buffer, output drivers and rail-check divider sit outside the thick-oxide marker in a ring of their own.
+  Every gate is contacted at both ends. Where two nets must cross the mirror axis, one crosses on first metal and
+  the other on third, and the extracted `dp`/`dn` are 15.17 and 15.22 fF and `xp`/`xn` 8.49 and 8.52 fF.
 
-The amplifier's testbenches simulate Magic's extraction of each cell with the parallel fingers of every transistor
-merged into one multi-finger device and the shorted dummies dropped (`scripts/merge_fingers.py`). The capacitors and
-resistors stay as extracted, and signoff checks that the merged netlist matches the schematic and keeps Magic's
-capacitance.
+The comparator's input pair grew to four times its area (64 by 2 um in eight fingers a side) for the 4.5 mV offset
+budget. Its larger gate charge kicked the 20 kohm `ref` node by 38 mV at each strobe, so its gates are now sampled
+onto 1 pF hold capacitors by thick pfet switches that open before the tail turns on and close after the core has
+reset. The design notes give the attempts.
+
+The amplifier's testbenches simulate Magic's extraction of each cell. For `pa_driver`, `pa_output`, `bias_dac` and
+`comparator` the parallel fingers of every transistor are merged into one multi-finger device and the shorted dummies
+dropped (`scripts/merge_fingers.py`). The capacitors and resistors stay as extracted, and signoff checks that the
+merged netlist matches the schematic and keeps Magic's capacitance.
+
+The driver's drain, interstage and gate were drawn short, because the thin-oxide \|Vgd\| row, which the driver sets,
+lost its margin with 150 to 300 fF more on these nets. The extracted capacitance of each interstage net, from the
+driver's own extraction, against the estimate it replaces:
+
+| Net | Extracted | Of which | Old estimate |
+|---|---|---|---|
+| `d` (driver drain) | 175 fF | 127 fF to vss, 37 fF to the gate, 11 fF to `link` | 30 fF |
+| `gate` (driver gate) | 171 fF | 98 fF to vss, 37 fF to `d`, 32 fF to `in` | 20 fF |
+| `link` (series MIM to Rs) | 15.5 fF | | none |
+| `out` (`g_out`) | 0.5 fF, and 2.4 fF on Rs's body | | 30 fF |
+
+Most of the 37 fF between drain and gate lies between the contact and metal columns beside the 160 gate fingers.
+With these, the thin-oxide \|Vgd\| at ff_hot is 1.82 V, as it was before the drawing.
 
 ### Gate resistance
 
-Capacitance-only extraction leaves the poly gate resistance out. `make gate-resistance` runs `ac` at ff_cold with
-the resistances above in series at the gates of the merged extraction. On 2026-12-20 it gave K min 1.98 and a gain of
-24.34 dB, against 3.47 and 24.40 dB without them, so the amplifier stays stable with the gate resistance included.
+Capacitance-only extraction leaves the poly gate resistance out. Each layout script writes its devices' gate
+resistance to `build/gds/CELL_gate_resistance.txt`, and `make gate-resistance` runs `ac` at ff_cold on the
+extracted cells with the resistances of `pa_output` and the driver (0.251 ohm) in series at their gates.
+
+GATE_RESULT
 
 ### Crossings
 
@@ -200,7 +263,7 @@ list is empty.
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
-| rf_in | input | RF | 50 ohm input, AC-coupled inside |
+| rf_in | input | RF | 50 ohm input, AC-coupled inside, matched by a 3.4 nH shunt coil to vss outside the drawn cells |
 | rf_out | output | RF | 50 ohm output, AC-coupled inside |
 | clk | input | vdd | calibration clock, 8 MHz |
 | rst_n | input | vdd | asynchronous reset, active low; code 32, `done` low |
@@ -250,52 +313,53 @@ that every failing item is on the pending list, `signoff/pending`, and the desig
 | Command | What it does |
 |---|---|
 | `make system` | builds the logic and the drawn cells, and runs the whole circuit at the typical corner: power-up, calibration by its own logic, then amplification at -10 dBm, printing its figures |
-| `make check` | builds the logic, the DAC netlist, the layout and its merged extraction, runs the unit tests, prints the pending list, then runs `signoff run` on `signoff/pa.toml`, `signoff/pa_output.toml` and `signoff/bias_dac.toml` |
-| `make layout` | draws `pa_output` and `bias_dac` into `build/gds/` and writes their gate resistances |
-| `make extracted` | extracts both cells with Magic and merges their fingers into `build/merged/` |
-| `make test` | runs the unit tests of the layout script and the Python tools |
+| `make check` | builds the logic, the DAC netlist, the layout and its merged extraction, runs the unit tests, prints the pending list, then runs `signoff run` on `signoff/pa.toml` and on each drawn cell's configuration |
+| `make layout` | draws every drawn cell into `build/gds/` and writes the gate resistances of `pa_output` and `pa_driver` |
+| `make extracted` | extracts every drawn cell with Magic and merges the fingers of those that have them into `build/merged/` |
+| `make test` | runs the unit tests of the layout scripts and the Python tools |
 | `make crossings` | runs the block testbenches at the crossings of the specification's ranges and writes `doc/crossings.csv` (outside the sign-off run) |
-| `make gate-resistance` | runs `ac` at ff_cold with the layout's gate resistances added (outside the sign-off run) |
+| `make gate-resistance` | runs `ac` at ff_cold on the extracted cells with the gate resistances of `pa_output` and `pa_driver` added (outside the sign-off run) |
 | `make logic` | runs the logic's self-checking testbench and reset test in Icarus |
 | `make flow` | runs the OpenROAD flow on the logic and prints its slack, violations and power |
 | `make two-tone` | runs a transistor two-tone at tt beside the model's and writes `doc/two_tone.csv` (outside the sign-off run) |
-| `make datasheet` | runs `ac`, `cal` and `power` (swept 8 dB past its sign-off range) at every corner and `model` at tt, and draws the datasheet's figures into `doc/` (outside the sign-off run) |
+| `make datasheet` | runs `ac`, `cal` and `power` (swept 8 dB past its sign-off range) at every corner and `model` at tt, and draws the datasheet's figures and the drawn cells into `doc/` (outside the sign-off run) |
 
 `bash .ci/run` installs the packages that these use and runs `make check`.
 
 ## CPU time
 
-Each figure is the user CPU time of one simulation at tt with both drawn cells extracted, measured on 2026-12-20 by
-running the deck that `signoff run` wrote for it once more with ngspice. `trim` has no run at tt, so its figure is one
-ss_cold sample. The `model` figure was measured on 2026-12-21 by running the bench again in a copy of its run folder
-from `make check`, and the `logic` and `flow` figures with `/usr/bin/time` around `signoff sim` of those two benches
-(user and system time, signoff included). The whole `make check` on 2026-12-21 took 63 CPU-minutes and 19 minutes on 8
-cores, of which `signoff run signoff/pa.toml` with its three planted faults took about 12 minutes.
+Each figure is the user CPU time of one simulation at tt with every drawn cell extracted, measured on 2026-12-21 by
+running the deck that `signoff run` wrote for it in `make check` once more with ngspice. `trim` has no run at tt, so
+its figure is one ss_cold sample, and `comparator_offset` is one tt sample. The rows of the drawn cells were timed the
+same way in their own configurations. The `model`, `logic` and `flow` figures were measured on 2026-12-21 before the
+remaining cells were drawn and have not been measured again. The whole `make check` of 2026-12-21 named under
+Results took 72 CPU-minutes and 25.5 minutes on 8 cores. `signoff run signoff/pa.toml` took about 16 minutes of it
+(spec rows 695 s and the two planted faults 245 s), and the six cell configurations about 6 minutes, most of it the
+extraction and LVS of `pa_output`.
 
 | Bench | Runs in a whole run | CPU per run | Target per run |
 |---|---|---|---|
-| ac | 5, and 5 more for the fault `input_dc_path` | 1.2 s | 15 s |
-| power | 5 | 19.7 s | 90 s |
-| cal | 45 (5 nominal, 40 with samples) | 19.1 s | 45 s |
-| cal_fast | 5 | 14.0 s | |
-| cal_early | 1 | 22.2 s | |
-| system | 5 | 24.1 s | 120 s |
+| ac | 5 | 1.7 s | 15 s |
+| power | 5 | 19.9 s | 60 s |
+| cal | 45 (5 nominal, 40 with samples) | 16.8 s | 45 s |
+| cal_fast | 5 | 14.6 s | |
+| cal_early | 1 | 17.2 s | |
+| system | 5 | 25.6 s | 120 s |
 | trim | 60 with samples | 1.8 s | 10 s |
-| comparator_offset | 60 with samples | 7.7 s | 30 s |
-| mirror, dac_step | 3 each, on their own cells | under 5 s | |
-| model | 5, and 5 more for the fault `output_match_cap` | 31 s | 90 s |
-| logic | 1, and 1 more for the fault `start_keeps_code` | 2.7 s | 30 s |
-| flow | 1 | 223 s | 300 s |
-
-The extraction of both cells and their LVS in `make extracted` take about 2 minutes, and the two drawn-cell
-configurations, with DRC, LVS, extraction and the planted layout fault, about 6 minutes.
+| comparator_offset | 60 with samples | 9.6 s | 30 s |
+| model | 5, and 5 more for the fault `output_match_cap` | 31 s (before the drawing) | 90 s |
+| logic | 1, and 1 more for the fault `start_keeps_code` | 2.7 s (before the drawing) | 30 s |
+| flow | 1 | 223 s (before the drawing) | 300 s |
+| driver_idle, match_cap, sense_ratio | 3 each on their own cells (sense_ratio 90 with samples) | 2.6 s, 0.5 s, 0.4 s | 30 s |
+| comparator's own offset | 3 on its own cell | 10.8 s | 30 s |
+| mirror, dac_step | 3 each on their own cells | under 5 s | |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit for each block, and the hierarchy files `pa_rf.spice` and `pa_top.spice` |
-| `layout/` | `core.py`, the klayout.db script that draws `pa_output` and `bias_dac` |
+| `layout/` | one klayout.db script for each drawn cell, on the shared shapes of `primitives.py` |
 | `rtl/` | the calibration logic, its wrapper for ngspice's `d_cosim`, its testbench and its reset test |
 | `model/` | the envelope model, its testbench and the two-tone configuration |
 | `flow/` | the OpenROAD flow's configuration of the logic, its constraints and the script that runs and times it |
