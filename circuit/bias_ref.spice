@@ -55,8 +55,8 @@ xdiode_10 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
 xdiode_11 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
-* driver bias, half from the mirror and half from vdd
-* six cells give 25 uA
+* driver bias, 29 uA from the mirror and the rest from the two supplies
+* seven cells give 29 uA
 xdriver_bias_0 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
 xdriver_bias_1 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
@@ -69,11 +69,17 @@ xdriver_bias_4 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
 xdriver_bias_5 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
-* an always-on pfet from vdd adds about as much again at tt, more at ff and on the high supply and less at ss,
-* so the driver expands less where its swings are largest. A resistor in its place followed the passives
-* corner and lost the Vgd row at ff_hot with passives high.
-xdriver_feed ibd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
-+ ad=0.1218 as=0.1218 pd=1 ps=1
+xdriver_bias_6 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=5.58 ps=5.58
+* a thick pfet from vpa, its gate on the reference diode, adds about 7 uA at tt and twice as much on the high
+* vpa as on the low one. The driver's swing is largest with vpa high, where more bias holds its Vgd, while with
+* vpa low the output compresses early and less bias lets the driver expand against it. The thin pfet from vdd
+* that fed here before gave ff_cold the same bias as ff_hot and left 0.07 dB of P1dB with vdd high and vpa low.
+xdriver_feed ibd iref vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1
++ ad=0.29 as=0.29 pd=1.58 ps=1.58
+* near threshold from vdd, so it adds some 10 uA at ff_hot with vdd high and almost nothing cold
+xdriver_warm ibd iref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 nf=1
++ ad=1.885 as=1.885 pd=7.08 ps=7.08
 
 * cascode-gate divider
 * The lower leg is two thick-oxide diodes instead of a resistor. Their threshold tracks the cascode's, so vcas is
