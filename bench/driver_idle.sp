@@ -12,7 +12,7 @@ xld vdd d coil l=0.72n
 vsrc src 0 dc 0
 rsrc src in 50
 
-* the 36 uA that bias_ref gives at tt (25 uA from its mirror, the rest from its always-on pfet),
+* the 36 uA that bias_ref gives at tt (29 uA from its mirror, the rest from its feeds from vpa and vdd),
 * from a high-impedance source
 ibias 0 ibd 36u
 rbiasp ibd 0 100meg
