@@ -138,6 +138,26 @@ Input fault after the driver was drawn
     driver's own configuration, where LVS catches it. The match capacitor's slip is planted in the schematic and
     the layout script alike, so LVS still matches and the model's P1dB row catches it.
 
+P1dB with vdd high and vpa low
+    With vdd and vpa taken as independent supplies, the crossing at ff, -40 C, vdd high, vpa low and passives low
+    kept only 0.07 dB of P1dB over its limit (13.07 dBm, ``power`` on the extracted cells). The always-on thin pfet
+    that fed the driver bias from vdd followed vdd and not temperature: 9.1 uA at 1.62 V and 21.0 uA at 1.98 V at
+    ff and -40 C, and 19.8 uA at 1.98 V and 105 C. At ff_cold with vdd high the driver therefore idled as high as at
+    ff_hot and barely expanded, while with vpa low the output stage compressed early. The four lowest crossings
+    all had vdd high and vpa low, and the highest thin \|Vgd\| (1.874 V) had both supplies high and the part hot.
+    Each figure below comes from ``power`` and ``ac`` at the 28 crossings and the five corners, on the extracted
+    cells. About 0.1 dB of P1dB and 0.027 V of thin \|Vgd\| at ff_hot move with each microampere into ``ibd``.
+
+    1. Half the thin feed (L 2) gave 14.44 dBm at the worst crossing, but 2.093 V of thin \|Vgd\| at ff_hot.
+    2. A thick pfet from vpa (1.3 by 4 um) and a near-threshold thick pfet from vdd (6.5 by 1 um), both with their
+       gates on the reference diode, in place of the thin feed, gave at least 14.39 dBm at every crossing and
+       1.797 V at ff_hot, but 1.964 V at ss_hot with vdd high, vpa low and passives high.
+    3. The same with a seventh mirror cell (29 uA from the mirror) and the vpa feed cut to 1 by 4 um was kept. The
+       lowest P1dB at the crossings is 14.02 dBm, the thin \|Vgd\| 1.761 V at ff_hot and 1.863 V at its worst
+       crossing, and the trim codes did not move. The feed from vpa gives about 7 uA at tt and twice that with vpa
+       high, where the driver swings furthest, and the near-threshold pfet adds some 10 uA only when hot with vdd
+       high. The bias into ``ibd`` is still about 36 uA at tt.
+
 Wide thick-oxide device without a model bin
     One nfet_g5v0d10v5 instance above about 1000 um found no model bin in plain ngspice, so the output cascode is two
     equal instances (m=2). The sign-off runs use ngspice's hsa compatibility mode, and trim codes from plain scratch
