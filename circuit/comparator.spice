@@ -47,15 +47,17 @@ xhc2 gn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * drawn as two fingers of 1/4 on either side of the axis, the W/L of one 1/2 finger; 0.5 um fingers fell
 * outside the model's bins under mismatch (negative pclm)
 xtail tail clk_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-* input pair: one instance each with 128 um2, about 1 mV sigma of offset; 64/2 rather than 32/4, whose
-* higher overdrive gave 1.4 mV, in one row of 8 um fingers with the tail strips shared between the two
-xin1 dp gp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61
-xin2 dn gn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 nf=8 ad=9.28 as=10.44 pd=66.32 ps=74.61
+* input pair: one instance each with 160 um2, about 0.9 mV sigma of offset; 2 um long rather than 4 (32/4 gave
+* 1.4 mV against 1 mV for 64/2, by its higher overdrive), in one row of 10 um fingers with the tail strips shared
+xin1 dp gp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61
+xin2 dn gn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=11.6 as=13.05 pd=82.32 ps=92.61
 * cross-coupled pair, long enough to keep its offset small at the input
-xln1 xp xn dp vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xln2 xn xp dn vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlp1 xp xn vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlp2 xn xp vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the nfets' 6/1 gave a third of the sampled offset variance (0.75 mV of 1.4 mV sigma), so they are 6/2;
+* the pfets' share is negligible and they only follow the common length
+xln1 xp xn dp vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xln2 xn xp dn vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlp1 xp xn vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp2 xn xp vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * reset devices
 xrp1 xp clk_hv vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrp2 xn clk_hv vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

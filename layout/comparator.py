@@ -22,13 +22,13 @@ DIVIDER_UNITS = 10    # one unit over nine makes the 0.9 divider
 @dataclasses.dataclass
 class ComparatorPlan:
     pair_fingers: int = 8          # each side of the input pair, in units of two fingers sharing a drain
-    pair_w: int = 8000
+    pair_w: int = 10000
     pair_l: int = 2000
     tail_w: int = 1000             # each of the two tail fingers
     tail_l: int = 4000
     latch_n_w: int = 6000
     latch_p_w: int = 4000
-    latch_l: int = 1000
+    latch_l: int = 2000
     short_l: int = 500
     reset_w: int = 2000
     out_n_w: int = 1000
@@ -193,7 +193,7 @@ class CoreFrame:
     y_out: int = 20000            # ip on the left, in on the right
     y_clock: int = 20700
     p_bottom: int = 22000
-    p_ring: tuple = (-7270, 20980, 27070)
+    p_ring: tuple = (-8270, 20980, 27070)
     ring: tuple = (-27000, -30600, 29700)
     twists: tuple = (700, 350, 400)
     switch_x: int = -24500
@@ -201,6 +201,18 @@ class CoreFrame:
     tail_link_x: int = -21000
     vpa_x: int = -26000
     out_x: int = -6400
+
+
+def core_frame(plan):
+    """The frame drawn for 8 um input fingers, with everything above the input row moved up by the extra width."""
+    f = CoreFrame()
+    dy = plan.pair_w - 8000
+    up = lambda values: tuple(value + dy for value in values)
+    return dataclasses.replace(
+        f, drain_low=f.drain_low + dy, drain_high=f.drain_high + dy, rung_high=up(f.rung_high),
+        n_top=f.n_top + dy, latch_low=f.latch_low + dy, latch_high=f.latch_high + dy, y_out=f.y_out + dy,
+        y_clock=f.y_clock + dy, p_bottom=f.p_bottom + dy, p_ring=(f.p_ring[0],) + up(f.p_ring[1:]),
+        ring=f.ring[:2] + up(f.ring[2:]))
 
 
 def pair_geometry(plan):
@@ -751,7 +763,7 @@ def draw_thin(drawing, plan, y_base, x_left, x_right, links):
 def draw_comparator(layout, plan, report=print):
     check_plan(plan)
     top = layout.create_cell("comparator")
-    frame = CoreFrame()
+    frame = core_frame(plan)
     core = draw_core(layout, top, plan, frame)
     drawing = Drawing(layout, top)
     logic = draw_logic(drawing, plan, LogicFrame(), frame, core)

@@ -13,7 +13,7 @@ import comparator  # noqa: E402
 import primitives  # noqa: E402
 
 PLAN = comparator.ComparatorPlan()
-FRAME = comparator.CoreFrame()
+FRAME = comparator.core_frame(PLAN)
 
 
 def drawn(plan=PLAN):
@@ -136,6 +136,12 @@ class DrawnCell(unittest.TestCase):
             with self.subTest(layer=layer):
                 shapes = self.region(layer) & core
                 self.assertTrue((shapes ^ shapes.transformed(mirror)).is_empty())
+
+    def test_frame_follows_finger_width(self):
+        wide = comparator.core_frame(dataclasses.replace(PLAN, pair_w=PLAN.pair_w + 2000))
+        self.assertEqual(wide.drain_low - FRAME.drain_low, 2000)
+        self.assertEqual(wide.ring[2] - FRAME.ring[2], 2000)
+        self.assertEqual(wide.y_gate_high, FRAME.y_gate_high)
 
     def test_thick_devices_inside_hvi(self):
         hvi = self.region("hvi")
