@@ -203,6 +203,16 @@ Kickback of the larger input pair
     kick on ``ref`` fell from 38 mV to 1.3 mV, and 30 samples gave -2.87 to +3.47 mV at tt and -2.67 to +3.16 mV at
     ss_cold on the schematic.
 
+Comparator offset with little margin
+    With the sampled inputs and the 64 by 2 um pair, the extracted and merged comparator gave a 3-sigma offset of
+    -1.10 to +1.04% of the sense drop at tt (``comparator_offset``, 30 samples, ``make check``), within its 1.125%
+    row by 0.02%. Scratch runs with the mismatch of all but one group of devices divided out (``mult=1e12``) showed
+    about two thirds of the variance from the input pair (1.12 mV sigma) and one third from the latch nfets of 6 by
+    1 um (0.76 mV), and nothing measurable from the latch pfets, the reset devices, the switches or the logic.
+    Lengthening the latch pair to 2 um alone gave -0.96 to +1.15% at tt, a miss. With it, input fingers of 10 um
+    (80 by 2 um a side) gave -0.79 to +0.65% at tt and -0.68 to +0.60% at ss_cold. The decision at ss_cold slowed
+    from about 13 to 18 ns against the 125 ns strobe, and the area grew by 1.6%.
+
 Switches closing during the reset
     The sampling switches first closed 1 ns after the strobe, while the tail was still conducting, so part of the
     reset charge leaked through to the inputs. A long pull-down (0.42 by 8 um) and 100 fF on the switch gate now
