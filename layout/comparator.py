@@ -148,18 +148,6 @@ def to_track(drawing, x, y_from, y_track):
     drop(drawing, x, y_track)
 
 
-def ntap_ring(drawing, x0, y0, x1, y1, metal_sides="lrbt"):
-    """N tap ring of RING width, outer edges x0 y0 x1 y1, inside a well that the caller draws."""
-    sides = {
-        "b": (x0, y0, x1, y0 + RING), "t": (x0, y1 - RING, x1, y1),
-        "l": (x0, y0, x0 + RING, y1), "r": (x1 - RING, y0, x1, y1),
-    }
-    for name, (a, b, c, d) in sides.items():
-        inset = RING + 120 if name in "bt" else 0
-        tap_strip(drawing, "n", a, b, c, d, metal=name in metal_sides,
-                  contacts=[(a + 85 + inset, b + 85, c - 85 - inset, d - 85)])
-
-
 def twist(drawing, y_low, y_high, half):
     """Two tracks exchange places at the axis: the net on y_high at the left leaves on y_low at the right
     through met3, the net on y_low at the left leaves on y_high at the right through met1."""
@@ -294,7 +282,7 @@ def draw_core_half(drawing, plan, f):
     switch = island(drawing, "p", f.switch_x, -2600, plan.switch_w, plan.short_l, ["inp", "gp"], ["swg"], "top")
     sx0, sy0, sx1, sy1 = switch["box"]
     well_ring = (sx0 - 740, sy0 - 1100, sx1 + 740, sy1 + 1100)
-    ntap_ring(drawing, *well_ring, metal_sides="l")
+    tap_ring(drawing, *well_ring, metal_sides="l", kind="n")
     drawing.box("nwell", well_ring[0] - NWELL_TAP, well_ring[1] - NWELL_TAP, well_ring[2] + NWELL_TAP,
                 well_ring[3] + NWELL_TAP)
     (_, inp_x), (_, gp_x) = switch["strips"]
@@ -536,10 +524,10 @@ def draw_logic(drawing, plan, frame, core_frame, core):
     ring_x1 = -ring_x0
     tap_strip(drawing, "p", ring_x0 + RING, vss_rail[0], ring_x1 - RING, vss_rail[1])
     p_x0, p_x1 = f.x0 - 300 - RING, p_end - f.island_gap + 300 + RING
-    ntap_ring(drawing, p_x0, vpa_rail[0], p_x1, ring_top + RING, metal_sides="lrb")
+    tap_ring(drawing, p_x0, vpa_rail[0], p_x1, ring_top + RING, metal_sides="lrb", kind="n")
     drawing.box("nwell", p_x0 - NWELL_TAP, well_bottom, p_x1 + NWELL_TAP, well_top)
     v_x0, v_x1 = vdd_x0 - 300 - RING, vdd_end - f.island_gap + 300 + RING
-    ntap_ring(drawing, v_x0, vpa_rail[0], v_x1, ring_top + RING, metal_sides="lrb")
+    tap_ring(drawing, v_x0, vpa_rail[0], v_x1, ring_top + RING, metal_sides="lrb", kind="n")
     drawing.box("nwell", v_x0 - NWELL_TAP, well_bottom, v_x1 + NWELL_TAP, well_top)
     drawing.box("psdm", f.x0 - IMPLANT, p_edge - max(w for _, _, w, _ in LOGIC_P) - IMPLANT, p_end - f.island_gap + IMPLANT,
                 p_edge + IMPLANT)
@@ -714,7 +702,7 @@ def draw_thin(drawing, plan, y_base, x_left, x_right, links):
 
     # n taps on vdd round the well, met1 only along the rail so that the gate links and outputs cross the rest
     well_ring = (x_left + RING + 480, well_ring_y0, x_devices + 640, vdd_rail[1])
-    ntap_ring(drawing, *well_ring, metal_sides="t")
+    tap_ring(drawing, *well_ring, metal_sides="t", kind="n")
     drawing.box("nwell", well_ring[0] - NWELL_ENCLOSE, well_ring[1] - NWELL_ENCLOSE, well_ring[2] + NWELL_ENCLOSE,
                 vdd_rail[1] + NWELL_TAP)
 

@@ -4,7 +4,7 @@ import sys
 from primitives import (
     END_CAP, FINGER_W_MIN, HRPOLY_HEAD, HRPOLY_L_MIN, HRPOLY_W, POLY_END, RING, SD_MIN, THIN_L_MIN, LayoutError,
     Drawing, cuts, finger_gate_ohms, gate_bar, gate_fingers, hrpoly_marks, hrpoly_ohms, hrpoly_unit, mim_strips,
-    mos_row, npc_strip, on_grid, sd_contact, tap_ring, via_stack, cell_main, write_cell,
+    mos_row, npc_strip, on_grid, sd_contact, tap_ring, via_stack, cell_main, write_cell, write_gate_resistance,
 )
 
 MET4_SHEET = 0.047    # ohm per square, the kit's typical rm4
@@ -274,9 +274,7 @@ def build(folder, plan=None, report=print):
     """pa_driver.gds and its gate resistances beside it."""
     target, (_, gate_ohms) = write_cell(folder, "pa_driver",
                                         lambda layout: draw_pa_driver(layout, plan or DriverPlan(), report))
-    with open(f"{folder}/pa_driver_gate_resistance.txt", "w") as file:
-        for name, ohms in gate_ohms.items():
-            file.write(f"{name} = {ohms:.4f}\n")
+    write_gate_resistance(folder, "pa_driver", gate_ohms)
     return target
 
 

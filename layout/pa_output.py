@@ -6,6 +6,7 @@ from primitives import (
     CUT, END_CAP, FINGER_W_MIN, GRID, HRPOLY_HEAD, HRPOLY_L_MIN, HRPOLY_W, HVNTM, IMPLANT, ISLAND_GAP, LayoutError,
     RING, SD_MIN, THICK_L_MIN, THIN_L_MIN, Drawing, cuts, finger_gate_ohms, gate_bar, gate_fingers, hrpoly_marks,
     hrpoly_ohms, hrpoly_unit, mim, npc_strip, on_grid, sd_contact, tap_ring, via_stack, cell_main, write_cell,
+    write_gate_resistance,
 )
 
 
@@ -503,9 +504,7 @@ def draw_pa_output(layout, plan, report=print):
 def build(folder, plan=None, report=print):
     """pa_output.gds and the gate resistances beside it."""
     target, (_, gate_ohms) = write_cell(folder, "pa_output", lambda layout: draw_pa_output(layout, plan or Plan(), report))
-    with open(f"{folder}/pa_output_gate_resistance.txt", "w") as file:
-        for name, ohms in gate_ohms.items():
-            file.write(f"{name} = {ohms:.4f}\n")
+    write_gate_resistance(folder, "pa_output", gate_ohms)
     return target
 
 

@@ -266,8 +266,11 @@ def tap_strip(drawing, kind, x0, y0, x1, y1, metal=True, contacts=None):
             cuts(drawing, "mcon", *box)
 
 
-def tap_ring(drawing, x0, y0, x1, y1, metal_sides="lrbt"):
-    """P+ tap ring on vss, outer edges x0 y0 x1 y1, licon and li all round, met1 on the named sides."""
+def tap_ring(drawing, x0, y0, x1, y1, metal_sides="lrbt", kind="p"):
+    """Tap ring, p+ on vss unless kind is n, outer edges x0 y0 x1 y1, licon and li all round, met1 on the named sides.
+
+    An n ring needs a well that the caller draws.
+    """
     sides = {
         "b": (x0, y0, x1, y0 + RING), "t": (x0, y1 - RING, x1, y1),
         "l": (x0, y0, x0 + RING, y1), "r": (x1 - RING, y0, x1, y1),
@@ -275,7 +278,7 @@ def tap_ring(drawing, x0, y0, x1, y1, metal_sides="lrbt"):
     for name, (a, b, c, d) in sides.items():
         # the bottom and top cuts stop short of the side columns so that corners keep their spacing
         inset = RING + 120 if name in "bt" else 0
-        tap_strip(drawing, "p", a, b, c, d, metal=name in metal_sides,
+        tap_strip(drawing, kind, a, b, c, d, metal=name in metal_sides,
                   contacts=[(a + 85 + inset, b + 85, c - 85 - inset, d - 85)])
 
 
@@ -395,3 +398,10 @@ def cell_main(argv, name, build):
         build(argv[1])
     except LayoutError as problem:
         sys.exit(f"{name}.py: {problem}; no gds written")
+
+
+def write_gate_resistance(folder, cell, ohms):
+    """One line "device = ohm" for each device, beside the cell's gds."""
+    with open(f"{folder}/{cell}_gate_resistance.txt", "w") as file:
+        for name, value in ohms.items():
+            file.write(f"{name} = {value:.4f}\n")

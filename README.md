@@ -244,7 +244,9 @@ Capacitance-only extraction leaves the poly gate resistance out. Each layout scr
 resistance to `build/gds/CELL_gate_resistance.txt`, and `make gate-resistance` runs `ac` at ff_cold on the
 extracted cells with the resistances of `pa_output` and the driver (0.251 ohm) in series at their gates.
 
-GATE_RESULT
+On 2026-12-21, on the circuit of this release, it gave K min 6.85 and a gain of 23.63 dB at ff_cold, against 12.50
+and 23.54 dB without the resistances, so the amplifier stays stable with the gate resistance included. Before the
+retune, with the driver drawn, the same run gave K min 1.25.
 
 ### Crossings
 
