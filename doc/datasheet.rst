@@ -614,7 +614,8 @@ cells drawn first, and ``drawn_cells.png`` shows all six.
 
 .. figure:: drawn_cells.png
 
-   The six drawn cells, each at its own scale, from ``build/gds/`` (``make layout`` of the final run).
+   The six drawn cells, each at its own scale, drawn by ``scripts/plots.py cells`` from the GDS of the sign-off run
+   that the README names.
 
 .. figure:: pa_output_layout.png
 

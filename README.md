@@ -41,26 +41,27 @@ The rows that signoff reports on extracted layouts alone are the `comparator_off
 comparator alone, "configured" in its report) and the row of each drawn cell's own configuration ("layout"). The
 logic and flow rows simulate no analog block.
 
-Every figure below was made by `signoff run signoff/pa.toml`, started by `make check` on 2026-12-21 in a clone of
-the project at commit ecf7cc0, whose circuits, layout scripts and testbenches are those of this release. Rows marked
+Every figure below was made by `signoff run signoff/pa.toml`, started by `bash .ci/run` (which runs `make check`) on
+2026-12-21 in a fresh clone of the project at commit 30c24c2. The later commits change documents and
+move two shapes into the shared primitives, and every cell draws identically after them. Rows marked
 with samples ran 8 fixed-seed mismatch samples at each of the five corners (40 runs). Stretch rows gate nothing.
 
 | Row | Limit | tt | Worst (corner) | Status | Bench |
 |---|---|---|---|---|---|
-| Output P1dB | at least 13 dBm | 16.22 dBm | 14.33 dBm (ff_cold), 14.82 dBm at ss_hot | met | power |
-| Small-signal gain at 2.44 GHz | at least 14 dB | 19.16 dB | 16.51 dB (ss_hot) | met | ac |
-| PAE at P1dB, both rails | at least 20% | 36.6% | 28.2% (ff_cold) | met | power |
-| PAE at P1dB, typical (stretch) | at least 30% | 36.6% | | met | power |
-| Stability factor K, 0.1 to 10 GHz | above 1 | 30.6 | 12.4 (ff_cold) | met | ac |
-| Stability determinant, 0.1 to 10 GHz | below 1 | 0.836 | 0.842 (ss_cold) | met | ac |
-| Iq after calibration, with samples | within 10% | -3.6 to +1.0% | -4.6% (ff_cold, sample 8) | met | cal |
-| Iq at the reset code 32 (stretch, no limit) | printed | | -2.7 to +19.5% over the 40 runs | printed | cal |
+| Output P1dB | at least 13 dBm | 16.24 dBm | 14.38 dBm (ff_cold), 14.69 dBm at ss_hot | met | power |
+| Small-signal gain at 2.44 GHz | at least 14 dB | 19.12 dB | 16.93 dB (ss_hot) | met | ac |
+| PAE at P1dB, both rails | at least 20% | 36.7% | 28.3% (ff_hot) | met | power |
+| PAE at P1dB, typical (stretch) | at least 30% | 36.7% | | met | power |
+| Stability factor K, 0.1 to 10 GHz | above 1 | 30.8 | 12.5 (ff_cold) | met | ac |
+| Stability determinant, 0.1 to 10 GHz | below 1 | 0.836 | 0.843 (ss_cold) | met | ac |
+| Iq after calibration, with samples | within 10% | -3.4 to +0.3% | -4.5% (ff_cold, sample 8) | met | cal |
+| Iq at the reset code 32 (stretch, no limit) | printed | | -1.8 to +17.8% over the 40 runs | printed | cal |
 | Calibration time from `en` | at most 64 cycles | 58.8 cycles | 58.8 cycles (every corner) | met | cal |
 | Quiescent power, all rails | at most 100 mW | 62.9 mW | tt only | met | system |
-| Whole circuit gain after its own calibration, typical | at least 14 dB | 19.51 dB | tt only | met | system |
-| Whole circuit gain after its own calibration | at least 14 dB | 19.51 dB | 16.90 dB (ss_hot) | met | system |
-| Envelope model P1dB less the transistors' P1dB | within 1 dB | +0.003 dB | -0.09 dB (ss_cold) | met | model |
-| Two-tone IM3 at 6 dB back-off, model (stretch) | at most -25 dBc | -42.8 dBc | -33.8 dBc (ss_hot) | met | model |
+| Whole circuit gain after its own calibration, typical | at least 14 dB | 19.48 dB | tt only | met | system |
+| Whole circuit gain after its own calibration | at least 14 dB | 19.48 dB | 17.23 dB (ss_hot) | met | system |
+| Envelope model P1dB less the transistors' P1dB | within 1 dB | -0.007 dB | -0.20 dB (ff_hot) | met | model |
+| Two-tone IM3 at 6 dB back-off, model (stretch) | at most -25 dBc | -43.1 dBc | -34.6 dBc (ss_hot) | met | model |
 | Logic testbench failures | 0 | 0 | once | met | logic |
 | Logic testbench cases, every target code | at least 64 | 98 | once | met | logic |
 | Unknown output bits after reset, Icarus | 0 | 0 | once | met | logic |
@@ -73,32 +74,33 @@ of the power sweep, up to 3 dB beyond P1dB.
 
 | Row | Limit | tt | Worst (corner) | Bench |
 |---|---|---|---|---|
-| Thin-oxide \|Vgs\| | at most 1.98 V | 1.50 V | 1.62 V (ss_cold) | power |
-| Thin-oxide \|Vgd\| | at most 1.98 V | 1.62 V | 1.82 V (ff_hot) | power |
+| Thin-oxide \|Vgs\| | at most 1.98 V | 1.51 V | 1.55 V (ss_cold) | power |
+| Thin-oxide \|Vgd\| | at most 1.98 V | 1.62 V | 1.76 V (ff_hot) | power |
 | Output input device Vds | at most 1.98 V | 1.12 V | 1.16 V (ff_cold) | power |
-| Cascode Vds | at most 10.5 V | 5.21 V | 5.49 V (ff_hot) | power |
-| Cascode \|Vgd\| | at most 5.5 V | 4.28 V | 4.72 V (ff_hot) | power |
+| Cascode Vds | at most 10.5 V | 5.21 V | 5.46 V (ff_cold) | power |
+| Cascode \|Vgd\| | at most 5.5 V | 4.28 V | 4.63 V (ff_hot) | power |
 | Iq after calibration with 100 ns supply ramps and `en` as the supplies reach range | within 10% | -0.86% | -0.86% (tt) | cal_fast |
 | `done` before vpa is in range, with `en` raised before the vpa ramp | 0 | 0 | tt only | cal_early |
-| Logic's code less the code of a static search on the same devices, with samples | within one step | 0 to +1 | -1 and +1 | cal |
-| Iq after the static trim search, mean and 3 sigma of 30 samples | within 7.5% | | -5.48 to +5.17% (ss_cold), -4.42 to +3.32% (ff_hot) | trim |
-| Comparator offset, mean and 3 sigma of 30 samples, share of the 0.4 V sense drop | within 1.125% | -1.10 to +1.04% | -1.02 to +1.01% at ss_cold | comparator_offset |
-| Envelope model output P1dB | at least 13 dBm | 16.22 dBm | 14.26 dBm (ff_cold) | model |
-| Envelope model gain less the transistors' gain, largest at the fine levels | within 0.3 dB | -0.078 dB | -0.078 dB (tt) | model |
-| Envelope model AM-PM less the transistors' AM-PM, largest at the fine levels | within 3 degrees | +0.40 deg | +0.75 deg (ss_cold) | model |
+| Logic's code less the code of a static search on the same devices, with samples | within one step | -1 to +1 | -1 and +1 | cal |
+| Iq after the static trim search, mean and 3 sigma of 30 samples | within 7.5% | | -5.13 to +4.72% (ss_cold), -4.66 to +3.78% (ff_hot) | trim |
+| Comparator offset, mean and 3 sigma of 30 samples, share of the 0.4 V sense drop | within 1.125% | -0.79 to +0.65% | -0.68 to +0.60% at ss_cold | comparator_offset |
+| Envelope model output P1dB | at least 13 dBm | 16.23 dBm | 14.33 dBm (ff_cold) | model |
+| Envelope model gain less the transistors' gain, largest at the fine levels | within 0.3 dB | -0.079 dB | -0.079 dB (tt) | model |
+| Envelope model AM-PM less the transistors' AM-PM, largest at the fine levels | within 3 degrees | +0.39 deg | +0.67 deg (ss_cold) | model |
 | Input reflection \|S11\| at 2.44 GHz (stretch) | at most -10 dB | -17.6 dB | -14.7 dB (ss_hot) | ac |
 | Frequency of the gain's peak (stretch) | 2.2 to 2.7 GHz | 2.575 GHz | 2.53 (ss_cold) to 2.665 GHz (ff_hot) | ac |
 
 The comparator offset row tightened from 2.25% to 1.125% of the sense drop (4.5 mV), the budget of a low-power mode
-that halves the drop (review item E4). It is met with little margin at tt, 0.02% of the drop.
+that halves the drop (review item E4).
 
 The driver's drain amplitude and peak Vds are printed by `power` without a row, because its drain is fed from vdd
 through a coil and no Vds limit can hold on it at ff (review item D1). Over the sweep up to 3 dB beyond P1dB, the
-amplitude is 0.13 V (ff_cold) to 0.28 V (ff_hot), and the peak Vds is 1.81 V (ss_hot) to 2.18 V (ff_hot). The trimmed
+amplitude is 0.13 V (ff_cold) to 0.25 V (ff_hot), and the peak Vds is 1.79 V (ss_cold) to 2.16 V (ff_hot). The trimmed
 code of the RF testbenches is 22 at tt, 29 at ss_cold, 23 at ss_hot, 27 at ff_cold and 17 at ff_hot. \|S22\| at 2.44
 GHz is -3.1 to -5.1 dB, which no row holds.
 
-The run ends SIGNOFF PASS on all seven configurations, and the pending list holds only the parts of the next steps.
+The run ends SIGNOFF PASS on all seven configurations. The pending list holds one item, the datasheet, whose runs have
+not been repeated on the drawn circuit.
 
 ### Response centred and input matched
 
@@ -107,8 +109,14 @@ its value at 2.44 GHz, where K had its minimum, and \|S11\| at 2.44 GHz was -4.7
 Drawing the driver added capacitance at its drain and gate, and with the printed gate resistances in series K fell to
 1.25 at ff_cold. The interstage now resonates near 2.5 GHz with a 6.8 pF drain bypass on a 0.72 nH drain coil, and a
 3.4 nH shunt coil at `rf_in` with a 9.9 pF series capacitor matches the input. The gain peaks at 2.53 to 2.665 GHz,
-\|S11\| is -14.7 to -21.0 dB, the gain at ss_hot is 16.5 dB and K stays at least 12.4. The design notes list the
-fourteen attempts behind this choice.
+\|S11\| is -14.7 to -21.1 dB, and K stays at least 12.5. The design notes list the fourteen attempts behind this
+choice.
+
+The driver's bias then left only 0.07 dB of P1dB over its limit at the crossing of a fast, cold part with vdd high and
+vpa low, because its always-on feed followed vdd and not temperature. The feed now comes from a thick pfet on vpa and
+a near-threshold thick pfet on vdd that conducts only when hot, with one more mirror cell, and the bias at tt stays
+about 36 uA. The lowest P1dB at the crossings rose to 14.02 dBm, and the thin-oxide \|Vgd\| at ff_hot fell from 1.82
+to 1.76 V. The gain at ss_hot is 16.9 dB, against 17.2 dB before the fourth step.
 
 ### Envelope model
 
@@ -126,11 +134,11 @@ the model at a total input of -8.86 dBm, and it has not been repeated on the dra
 
 | Corner | Transistors' P1dB | Model P1dB | Difference | Gain error | AM-PM error | IM3, model |
 |---|---|---|---|---|---|---|
-| tt | 16.21 dBm | 16.22 dBm | +0.003 dB | -0.078 dB | +0.40 deg | -42.8 dBc |
-| ss_cold | 16.47 dBm | 16.38 dBm | -0.09 dB | -0.072 dB | +0.75 deg | -39.6 dBc |
-| ss_hot | 14.91 dBm | 14.82 dBm | -0.09 dB | -0.057 dB | +0.16 deg | -33.8 dBc |
-| ff_cold | 14.33 dBm | 14.26 dBm | -0.07 dB | -0.039 dB | -0.17 deg | -36.0 dBc |
-| ff_hot | 15.23 dBm | 15.18 dBm | -0.05 dB | -0.061 dB | +0.12 deg | -38.5 dBc |
+| tt | 16.23 dBm | 16.23 dBm | -0.007 dB | -0.079 dB | +0.39 deg | -43.1 dBc |
+| ss_cold | 16.17 dBm | 16.09 dBm | -0.08 dB | -0.064 dB | +0.67 deg | -40.1 dBc |
+| ss_hot | 14.70 dBm | 14.61 dBm | -0.09 dB | -0.066 dB | +0.15 deg | -34.6 dBc |
+| ff_cold | 14.38 dBm | 14.33 dBm | -0.05 dB | -0.039 dB | -0.18 deg | -35.9 dBc |
+| ff_hot | 14.78 dBm | 14.58 dBm | -0.20 dB | -0.061 dB | +0.05 deg | -37.9 dBc |
 
 ### Calibration logic
 
@@ -179,13 +187,15 @@ from `signoff run` of those configurations in the same `make check`.
 | pa_match | 1,619 um2 | 39 fF | series capacitance at 2.44 GHz against a kit MIM of the schematic's size | within 3% | +0.99% | +0.88% | +1.12% |
 | bias_dac | 11,078 um2 | 1,189 fF | code steps of the master current over codes 0 to 63, smallest to largest | above 0, at most 2% | 0.87 to 1.91% | 0.87 to 1.91% | 0.88 to 1.92% |
 | sense_pair | 17,614 um2 | 1,242 fF | Rref/Rsense against 100, mean and 3 sigma of 30 samples | within 1% | -0.86 to +0.72% | -0.87 to +0.73% | -0.85 to +0.72% |
-| comparator | 7,375 um2 | 602 fF | offset without mismatch, from the layout's asymmetry | within 1 mV | -0.09 mV | -0.03 mV | -0.16 mV |
+| comparator | 7,489 um2 | 612 fF | offset without mismatch, from the layout's asymmetry | within 1 mV | -0.03 mV | -0.03 mV | -0.16 mV |
 
 The wiring column is Magic's capacitance of the cell's nets, which includes the plate-to-plate overlap that it reports
 over the MIMs of `sense_pair`. The `pa_output` and `bias_dac` rows are the same, to every printed digit, as before the
 layout script was split by cell, and their drawings are identical shape for shape.
 
 ![The six drawn cells](doc/drawn_cells.png)
+
+The figure is drawn by `scripts/plots.py cells` from the GDS of the same run.
 
 - `pa_driver`: the 160 driver fingers of 3 um at L 0.3 and the 9 diode fingers share one diffusion, with a dummy
   at each end and one between them, so the 160:9 copy keeps its ratio. The triode device sits beside the diode.
@@ -212,10 +222,10 @@ layout script was split by cell, and their drawings are identical shape for shap
   nfets above, and the pfets in their own ringed well. The thick-oxide logic is an nfet row and a pfet row, and the
   thin clock buffer, output drivers and rail-check divider sit outside the thick-oxide marker in a ring of their own.
   Every gate is contacted at both ends. Where two nets must cross the mirror axis, one crosses on first metal and
-  the other on third, and the extracted `dp`/`dn` are 15.17 and 15.22 fF and `xp`/`xn` 8.49 and 8.52 fF.
+  the other on third.
 
-The comparator's input pair grew to four times its area (64 by 2 um in eight fingers a side) for the 4.5 mV offset
-budget. Its larger gate charge kicked the 20 kohm `ref` node by 38 mV at each strobe, so its gates are now sampled
+The comparator's input pair grew to five times its area (80 by 2 um in eight fingers a side) and its latch pair to 2 um
+length for the 4.5 mV offset budget. The larger gate charge kicked the 20 kohm `ref` node by 38 mV at each strobe, so its gates are now sampled
 onto 1 pF hold capacitors by thick pfet switches that open before the tail turns on and close after the core has
 reset. The design notes give the attempts.
 
@@ -250,16 +260,19 @@ retune, with the driver drawn, the same run gave K min 1.25.
 
 ### Crossings
 
-`make crossings` runs `ac`, `power`, `trim`, `cal_fast` and `comparator_offset` once at each of the twelve crossings
-of the specification's ranges that the five corners leave out (ss and ff, -40 and 105 C, both supplies low or both
-high, passives low or high), with the drawn core extracted, and writes `doc/crossings.csv`. In its run on 2026-12-20
-all 60 runs met their rows. The closest figures were a P1dB of 14.16 dBm (ss, 105 C, supplies low, passives low), a
-thin-oxide \|Vgd\| of 1.92 V (ss, 105 C, supplies high, passives high), a gain of 17.09 dB and K of 4.78. An earlier
-run on the schematic found the thin-oxide \|Vgd\| at 2.11 V at ff, 105 C, supplies high and passives high, which led
-to the change of the driver bias that the design notes describe.
+`make crossings` runs `ac`, `power`, `trim`, `cal_fast` and `comparator_offset` once at each of the 28 crossings of the
+specification's ranges that the five corners leave out, with every drawn cell extracted, and writes
+`doc/crossings.csv`. The crossings take ss and ff, -40 and 105 C, passives low or high, and vdd and vpa each at its own
+end, since the two supplies are independent. In its run on 2026-12-21, on the circuit of this release, all 140 runs
+met their rows. The closest figures were a P1dB of 14.02 dBm (ff, 105 C, vdd high, vpa low, passives low), so every
+crossing keeps at least 1 dB over the 13 dBm limit, a thin-oxide \|Vgd\| of 1.86 V (ss, 105 C, vdd high, vpa low,
+passives high), a gain of 15.72 dB (ff, 105 C, both supplies low, passives low), a PAE of 27.4% and K of 12.6. \|S11\|
+stayed at -14.7 dB or better and the gain peak within 2.485 to 2.665 GHz.
 
-Anything not met or not built would be listed with its reason in `signoff/pending`, which `make check` prints. The
-list is empty.
+The first run with independent supplies, before the driver's bias was fed from vpa, met every row too, but its lowest
+P1dB was 13.07 dBm at ff, -40 C, vdd high, vpa low and passives low, which the design notes follow.
+
+Anything not met or not built is listed with its reason in `signoff/pending`, which `make check` prints.
 
 ## Ports
 
@@ -331,13 +344,16 @@ that every failing item is on the pending list, `signoff/pending`, and the desig
 ## CPU time
 
 Each figure is the user CPU time of one simulation at tt with every drawn cell extracted, measured on 2026-12-21 by
-running the deck that `signoff run` wrote for it in `make check` once more with ngspice. `trim` has no run at tt, so
-its figure is one ss_cold sample, and `comparator_offset` is one tt sample. The rows of the drawn cells were timed the
-same way in their own configurations. The `model`, `logic` and `flow` figures were measured on 2026-12-21 before the
-remaining cells were drawn and have not been measured again. The whole `make check` of 2026-12-21 named under
-Results took 72 CPU-minutes and 25.5 minutes on 8 cores. `signoff run signoff/pa.toml` took about 16 minutes of it
-(spec rows 695 s and the two planted faults 245 s), and the six cell configurations about 6 minutes, most of it the
-extraction and LVS of `pa_output`.
+running the deck that `signoff run` wrote for it in `make check` at commit ecf7cc0 once more with ngspice. That commit
+has every cell drawn and the retune, but not the last changes of the driver's bias feed and the comparator's input
+pair. `trim` has no run at tt, so its figure is one ss_cold sample, and `comparator_offset` is one tt sample. The rows
+of the new drawn cells were timed in runs of their own configurations while they were designed. The `model`, `logic`
+and `flow` figures were measured on 2026-12-21 before the remaining cells were drawn and have not been measured again.
+
+The whole `bash .ci/run` named under Results, with `make check`, took 20.2 minutes on 8 cores and 58 CPU-minutes,
+apt and pip included. The earlier `make check` at commit ecf7cc0 took 25.5 minutes and 72 CPU-minutes while other runs
+shared the machine. `signoff run signoff/pa.toml` takes about 16 minutes of it (the rows about 12 and the two planted
+faults about 4), and the six cell configurations about 6 minutes, most of it the extraction and LVS of `pa_output`.
 
 | Bench | Runs in a whole run | CPU per run | Target per run |
 |---|---|---|---|
