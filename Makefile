@@ -58,7 +58,7 @@ gate-resistance: rtl netlist extracted
 	git ls-files | rsync -a --files-from=- . build/gate_resistance/
 	cp -r build/pa_cal.vvp build/netlist build/gate_resistance/build/
 	for cell in $(DRAWN); do \
-		if [ -f build/merged/$$cell.spice ]; then netlist=build/merged/$$cell.spice; else netlist=build/extracted/$$cell.spice; fi; \
+		case " $(MERGED) " in *" $$cell "*) netlist=build/merged/$$cell.spice;; *) netlist=build/extracted/$$cell.spice;; esac; \
 		cp $$netlist build/gate_resistance/circuit/$$cell.spice || exit 1; done
 	cd build/gate_resistance && $(SIGNOFF) sim signoff/pa.toml ac --corner ff_cold --schematic --out build/without
 	for cell in $(GATE_CELLS); do \

@@ -497,27 +497,21 @@ def draw_logic(drawing, plan, frame, core_frame, core):
     drawing.box("nsdm", f.x0 - IMPLANT, n_edge - IMPLANT, n_x1 + IMPLANT, n_top + IMPLANT)
 
     # terminals to their channels, power to the rails
+    # the nfets' rail lies above them and their channel below, the pfets' the other way round
     reach = {}
-    for device in n_row:
-        for net, x in device["strips"]:
-            if net == "vss":
-                stub(drawing, x, device["box"][3], vss_rail[1])
-            elif net in n_tracks:
-                to_track(drawing, x, device["box"][1], n_tracks[net])
-                reach.setdefault(("n", net), []).append(x)
-        for net, x, y in device["pads"]:
-            to_track(drawing, x, y, n_tracks[net])
-            reach.setdefault(("n", net), []).append(x)
-    for device in p_row + vdd_row:
-        for net, x in device["strips"]:
-            if net in ("vpa", "vdd"):
-                stub(drawing, x, device["box"][1], vpa_rail[0])
-            elif net in p_tracks:
-                to_track(drawing, x, device["box"][3], p_tracks[net])
-                reach.setdefault(("p", net), []).append(x)
-        for net, x, y in device["pads"]:
-            to_track(drawing, x, y, p_tracks[net])
-            reach.setdefault(("p", net), []).append(x)
+    rows = (("n", n_row, ("vss",), vss_rail[1], n_tracks, 3, 1),
+            ("p", p_row + vdd_row, ("vpa", "vdd"), vpa_rail[0], p_tracks, 1, 3))
+    for side, devices, power, rail, tracks, rail_edge, track_edge in rows:
+        for device in devices:
+            for net, x in device["strips"]:
+                if net in power:
+                    stub(drawing, x, device["box"][rail_edge], rail)
+                elif net in tracks:
+                    to_track(drawing, x, device["box"][track_edge], tracks[net])
+                    reach.setdefault((side, net), []).append(x)
+            for net, x, y in device["pads"]:
+                to_track(drawing, x, y, tracks[net])
+                reach.setdefault((side, net), []).append(x)
 
     # rails and wells
     ring_x0, _, _ = core_frame.ring

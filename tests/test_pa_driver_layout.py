@@ -7,7 +7,9 @@ import unittest
 import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
+sys.path.insert(0, os.path.dirname(__file__))
 import pa_driver  # noqa: E402
+from drawn_cell import DrawnCell  # noqa: E402
 import primitives  # noqa: E402
 
 
@@ -15,22 +17,19 @@ def quiet(*args):
     pass
 
 
-DRAWN = {}
+CELL = {}
 
 
 def setUpModule():
-    DRAWN["folder"] = tempfile.TemporaryDirectory()
-    layout = db.Layout()
-    layout.read(pa_driver.build(DRAWN["folder"].name, report=quiet))
-    DRAWN["layout"], DRAWN["top"] = layout, layout.cell("pa_driver")
+    CELL["drawn"] = DrawnCell(lambda folder: pa_driver.build(folder, report=quiet), "pa_driver")
 
 
 def tearDownModule():
-    DRAWN["folder"].cleanup()
+    CELL["drawn"].close()
 
 
 def region(name):
-    return db.Region(DRAWN["top"].begin_shapes_rec(DRAWN["layout"].layer(*primitives.LAYERS[name]))).merged()
+    return CELL["drawn"].region(name)
 
 
 class DrawnRow(unittest.TestCase):
@@ -79,7 +78,7 @@ class DrawnRow(unittest.TestCase):
             self.assertLess(covered / polygon.area(), 0.1)
 
     def test_gate_resistance_file(self):
-        with open(os.path.join(DRAWN["folder"].name, "pa_driver_gate_resistance.txt")) as file:
+        with open(os.path.join(CELL["drawn"].folder, "pa_driver_gate_resistance.txt")) as file:
             values = dict(line.split(" = ") for line in file.read().splitlines())
         self.assertAlmostEqual(float(values["xdrv"]), 0.2511, places=3)
         self.assertAlmostEqual(float(values["xdiode"]), 4.463, places=2)

@@ -7,7 +7,9 @@ import unittest
 import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
+sys.path.insert(0, os.path.dirname(__file__))
 import pa_output  # noqa: E402
+from drawn_cell import DrawnCell  # noqa: E402
 import primitives  # noqa: E402
 
 
@@ -15,23 +17,19 @@ def quiet(*args):
     pass
 
 
-DRAWN = {}
+CELL = {}
 
 
 def setUpModule():
-    DRAWN["folder"] = tempfile.TemporaryDirectory()
-    layout = db.Layout()
-    layout.read(pa_output.build(DRAWN["folder"].name, report=quiet))
-    DRAWN["layout"], DRAWN["top"] = layout, layout.cell("pa_output")
+    CELL["drawn"] = DrawnCell(lambda folder: pa_output.build(folder, report=quiet), "pa_output")
 
 
 def tearDownModule():
-    DRAWN["folder"].cleanup()
+    CELL["drawn"].close()
 
 
 def region(name):
-    """Merged shapes of one layer of the drawn pa_output."""
-    return db.Region(DRAWN["top"].begin_shapes_rec(DRAWN["layout"].layer(*primitives.LAYERS[name]))).merged()
+    return CELL["drawn"].region(name)
 
 
 class DrawnStress(unittest.TestCase):
@@ -95,7 +93,7 @@ class DrawnStress(unittest.TestCase):
             self.assertEqual(len(island["drains"]), count // 2 + 1)
 
     def test_gate_resistance_file(self):
-        with open(os.path.join(DRAWN["folder"].name, "pa_output_gate_resistance.txt")) as file:
+        with open(os.path.join(CELL["drawn"].folder, "pa_output_gate_resistance.txt")) as file:
             values = dict(line.split(" = ") for line in file.read().splitlines())
         self.assertAlmostEqual(float(values["xin_out"]), 2.0083, places=3)
         self.assertAlmostEqual(float(values["xcas_rep"]), 19.28, places=2)

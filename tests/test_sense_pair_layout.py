@@ -11,7 +11,9 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
 import primitives  # noqa: E402
+sys.path.insert(0, os.path.dirname(__file__))
 import sense_pair  # noqa: E402
+from drawn_cell import DrawnCell  # noqa: E402
 
 
 def quiet(*args):
@@ -19,23 +21,19 @@ def quiet(*args):
 
 
 PLAN = sense_pair.SensePlan()
-DRAWN = {}
+CELL = {}
 
 
 def setUpModule():
-    DRAWN["folder"] = tempfile.TemporaryDirectory()
-    layout = db.Layout()
-    layout.read(sense_pair.build(DRAWN["folder"].name, report=quiet))
-    DRAWN["layout"], DRAWN["top"] = layout, layout.cell("sense_pair")
+    CELL["drawn"] = DrawnCell(lambda folder: sense_pair.build(folder, report=quiet), "sense_pair")
 
 
 def tearDownModule():
-    DRAWN["folder"].cleanup()
+    CELL["drawn"].close()
 
 
 def region(name):
-    """Merged shapes of one layer of the drawn sense_pair."""
-    return db.Region(DRAWN["top"].begin_shapes_rec(DRAWN["layout"].layer(*primitives.LAYERS[name]))).merged()
+    return CELL["drawn"].region(name)
 
 
 def probe(x, y):
@@ -140,7 +138,7 @@ class DrawnStraps(unittest.TestCase):
     def test_ports_labelled(self):
         names = set()
         for layer in primitives.TEXT.values():
-            for shape in DRAWN["top"].shapes(DRAWN["layout"].layer(*layer)).each():
+            for shape in CELL["drawn"].top.shapes(CELL["drawn"].layout.layer(*layer)).each():
                 if shape.is_text():
                     names.add(shape.text.string)
         self.assertEqual(names, {"vpa", "sense", "ref", "vss"})
