@@ -2,13 +2,17 @@ padriver-biascal calibration from power-up, no rf
 .param t_vdd=1u t_vpa=3u ramp=2u t_clk=4u t_rst=5.5u t_en=8.03u
 .include top_fixture.inc
 
+* awake, full bias
+vpd pd_source 0 0
+vlp lp_source 0 0
+
 * rf ports terminated
 rin rf_in 0 50
 rout rf_out 0 50
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(done) v(xtop.d0) v(xtop.d1) v(xtop.d2) v(xtop.d3) v(xtop.d4) v(xtop.d5)
+save v(vdd) v(lp) v(en) v(done) v(xtop.d0) v(xtop.d1) v(xtop.d2) v(xtop.d3) v(xtop.d4) v(xtop.d5)
 save v(xtop.sense) v(xtop.ref) l.xtop.xrf.xlo.l1#branch v(xtop.xrf.vbias)
 
 * after done, a static trim search on the same devices: the run pauses, every code bridge is forced

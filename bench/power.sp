@@ -2,6 +2,10 @@ pa_rf single-tone power sweep at 2.44 GHz after the bias trim
 .include rf_fixture.inc
 .include trim.inc
 
+* awake, full bias
+vpd pd_source 0 0
+vlp lp_source 0 0
+
 * levels past 3 dB beyond P1dB for the datasheet's stress limit, printed as level lines only
 .param extend_db=0
 .csparam extend_db={extend_db}

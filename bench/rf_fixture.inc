@@ -1,7 +1,8 @@
 * supplies, reference and code-bit sources around pa_rf
+* each deck sets the mode pins with vpd and vlp from pd_source and lp_source
 .include ../circuit/pa_rf.spice
 
-xrf rf_in rf_out d0 d1 d2 d3 d4 d5 iref sense ref vdd vpa 0 pa_rf
+xrf rf_in rf_out d0 d1 d2 d3 d4 d5 pd lp iref sense ref vdd vpa 0 pa_rf
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -25,3 +26,7 @@ rb2 b2 d2 1k
 rb3 b3 d3 1k
 rb4 b4 d4 1k
 rb5 b5 d5 1k
+
+* mode pins through a logic source resistance
+rpd pd_source pd 1k
+rlp lp_source lp 1k

@@ -2,6 +2,10 @@ padriver-biascal whole circuit: power-up, calibration by its own logic, then 2.4
 .param t_vdd=1u t_vpa=3u ramp=2u t_clk=4u t_rst=7u t_en=12.03u t_rf=19.6u
 .include top_fixture.inc
 
+* awake, full bias
+vpd pd_source 0 0
+vlp lp_source 0 0
+
 * -10 dBm available from 50 ohm, applied once calibration is over
 vsrc src 0 dc 0 sin(0 0.2 2.44g {t_rf})
 rsrc src rf_in 50
@@ -9,7 +13,7 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-save v(vdd) v(vpa) v(en) v(done) i(vvdd) i(vvpa) v(rf_out)
+save v(vdd) v(lp) v(vpa) v(en) v(done) i(vvdd) i(vvpa) v(rf_out)
 save v(xtop.d0) v(xtop.d1) v(xtop.d2) v(xtop.d3) v(xtop.d4) v(xtop.d5)
 tran 10n 19.63u
 

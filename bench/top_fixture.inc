@@ -1,9 +1,9 @@
 * supplies, reference, clock and control pins around pa_top
-* each deck sets t_vdd, t_vpa, ramp, t_clk, t_rst and t_en
+* each deck sets t_vdd, t_vpa, ramp, t_clk, t_rst and t_en, and drives pd_source and lp_source
 .include ../circuit/pa_rf.spice
 .include ../circuit/pa_top.spice
 
-xtop rf_in rf_out clk rst_n en iref done vdd vpa 0 pa_top
+xtop rf_in rf_out clk rst_n en pd lp iref done vdd vpa 0 pa_top
 
 * supplies
 vvdd vdd 0 dc {vdd} pwl(0 0 {t_vdd} 0 {t_vdd + ramp} {vdd})
@@ -21,3 +21,5 @@ vrst rst_source 0 dc 0 pwl(0 0 {t_rst} 0 {t_rst + 1n} {vdd})
 rrst rst_source rst_n 1k
 ven en_source 0 dc 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 ren en_source en 1k
+rpd pd_source pd 1k
+rlp lp_source lp 1k

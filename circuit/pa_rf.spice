@@ -1,6 +1,6 @@
 * rf path with its bias network
 .include coil.spice
-.subckt pa_rf rf_in rf_out d0 d1 d2 d3 d4 d5 iref sense ref vdd vpa vss
+.subckt pa_rf rf_in rf_out d0 d1 d2 d3 d4 d5 pd lp iref sense ref vdd vpa vss
 
 * rf path
 xdrv rf_in d_drv g_out ibd vdd vss pa_driver
@@ -18,7 +18,7 @@ xlg g_out vbias coil l=2.25n
 xlo vpa d_out coil l=2.8n
 
 * bias network
-xref iref ref vbp ibd vcas vdd vpa vss bias_ref
+xref iref ref vbp ibd vcas vbias vdd vpa vss pd lp bias_ref
 xdac d0 d1 d2 d3 d4 d5 vbp vbias g_out vdd vss bias_dac
 xsense vpa sense ref vss sense_pair
 

@@ -1,7 +1,7 @@
 * amplifier with its bias calibration loop
-.subckt pa_top rf_in rf_out clk rst_n en iref done vdd vpa vss
+.subckt pa_top rf_in rf_out clk rst_n en pd lp iref done vdd vpa vss
 
-xrf rf_in rf_out d0 d1 d2 d3 d4 d5 iref sense ref vdd vpa vss pa_rf
+xrf rf_in rf_out d0 d1 d2 d3 d4 d5 pd lp iref sense ref vdd vpa vss pa_rf
 xcmp cmp_clk sense ref cmp valid vdd vpa vss comparator
 
 * wiring between the drawn cells, estimated until the assembly is drawn and extracted
@@ -11,13 +11,15 @@ cw_cmp_ref ref vss 7f $ 100 um of 2 um met3, the same run beside it
 cw_cmp_clk cmp_clk vss 5f $ 100 um of 0.3 um met2 from the logic
 cw_cmp cmp vss 5f $ 100 um of 0.3 um met2 to the logic
 cw_valid valid vss 5f $ 100 um of 0.3 um met2 to the logic
+cw_pd pd vss 5f $ 100 um of 0.3 um met2 from the pin to the bias switches
+cw_lp lp vss 5f $ 100 um of 0.3 um met2 from the pin to the bias switches
 
 * into the logic
-ain [clk rst_n en cmp valid] [clk_d rst_n_d en_d cmp_d valid_d] logic_in
+ain [clk rst_n en pd lp cmp valid] [clk_d rst_n_d en_d pd_d lp_d cmp_d valid_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 
 * the object path is lower-cased by ngspice, so it stays under $ROOT
-alogic [clk_d rst_n_d en_d cmp_d valid_d] [code5_d code4_d code3_d code2_d code1_d code0_d cmp_clk_d done_d] logic
+alogic [clk_d rst_n_d en_d pd_d lp_d cmp_d valid_d] [code5_d code4_d code3_d code2_d code1_d code0_d cmp_clk_d done_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/pa_cal.vvp"] delay=1n
 
 * out of the logic, 0 while the logic is still unknown

@@ -48,6 +48,8 @@ FIXTURE = """\
 .include {root}/bench/rf_fixture.inc
 .include {root}/bench/trim.inc
 
+vpd pd_source 0 0
+vlp lp_source 0 0
 rload rf_out 0 50
 """
 
