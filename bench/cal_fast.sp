@@ -14,7 +14,7 @@ rout rf_out 0 50
 set num_threads=1
 save v(vdd) v(lp) v(en) v(done) l.xtop.xrf.xlo.l1#branch
 save v(xtop.d0) v(xtop.d1) v(xtop.d2) v(xtop.d3) v(xtop.d4) v(xtop.d5)
-tran 10n 9.6u
+tran 10n 7u
 .endc
 .include calibration.inc
 .include iq_after_done.inc

@@ -1,32 +1,10 @@
-* supplies, reference and code-bit sources around pa_rf
+* pa_rf with code-bit sources that the trim search sets
 * each deck sets the mode pins with vpd and vlp from pd_source and lp_source
-.include ../circuit/pa_rf.spice
+.include rf_supplies.inc
 
-xrf rf_in rf_out d0 d1 d2 d3 d4 d5 pd lp iref sense ref vdd vpa 0 pa_rf
-
-* supplies
-vvdd vdd 0 {vdd}
-vvpa vpa 0 {vpa}
-
-* reference current with its source leakage
-iiref 0 iref 20u
-rirefp iref 0 100meg
-cirefp iref 0 1p
-
-* code bits through a logic source resistance
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
 vb4 b4 0 0
 vb5 b5 0 0
-rb0 b0 d0 1k
-rb1 b1 d1 1k
-rb2 b2 d2 1k
-rb3 b3 d3 1k
-rb4 b4 d4 1k
-rb5 b5 d5 1k
-
-* mode pins through a logic source resistance
-rpd pd_source pd 1k
-rlp lp_source lp 1k

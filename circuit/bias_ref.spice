@@ -127,7 +127,9 @@ xdiode_low_17 diode_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 xdiode_switch diode_low lp_b vbp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * driver bias, 29 uA from the mirror and the rest from the two supplies
-* seven cells give 29 uA, and eleven more behind a switch keep it in the low-power mode
+* seven cells give 29 uA. In the low-power mode seventeen more behind a switch raise the mirror's share to
+* about 40 uA at the lower unit current, because the output stage's gain falls with its current and the
+* driver's must make up about 2 dB at ss_hot.
 xdriver_bias_0 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
 xdriver_bias_1 ibd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
@@ -163,6 +165,18 @@ xdriver_bias_low_8 driver_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 xdriver_bias_low_9 driver_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
 xdriver_bias_low_10 driver_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=5.58 ps=5.58
+xdriver_bias_low_11 driver_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=5.58 ps=5.58
+xdriver_bias_low_12 driver_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=5.58 ps=5.58
+xdriver_bias_low_13 driver_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=5.58 ps=5.58
+xdriver_bias_low_14 driver_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=5.58 ps=5.58
+xdriver_bias_low_15 driver_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
++ ad=1.45 as=1.45 pd=5.58 ps=5.58
+xdriver_bias_low_16 driver_low vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 + ad=1.45 as=1.45 pd=5.58 ps=5.58
 xdriver_switch driver_low lp_b ibd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
