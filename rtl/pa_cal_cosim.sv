@@ -2,7 +2,7 @@
 
 // single input and output vectors for ngspice's d_cosim
 module pa_cal_cosim (
-    input  wire [4:0] din,
+    input  wire [6:0] din,
     output wire [7:0] dout
 );
 
@@ -11,9 +11,11 @@ module pa_cal_cosim (
     wire done;
 
     pa_cal calibration (
-        .clk(din[4]),
-        .rst_n(din[3]),
-        .en(din[2]),
+        .clk(din[6]),
+        .rst_n(din[5]),
+        .en(din[4]),
+        .pd(din[3]),
+        .lp(din[2]),
         .cmp(din[1]),
         .valid(din[0]),
         .code(code),

@@ -7,6 +7,8 @@ module pa_cal_reset_tb;
     logic clk = 1'b0;
     logic rst_n = 1'bx;
     logic en = 1'bx;
+    logic pd = 1'bx;
+    logic lp = 1'bx;
     logic cmp = 1'bx;
     logic valid = 1'bx;
     logic [5:0] code;
@@ -17,6 +19,8 @@ module pa_cal_reset_tb;
         .clk(clk),
         .rst_n(rst_n),
         .en(en),
+        .pd(pd),
+        .lp(lp),
         .cmp(cmp),
         .valid(valid),
         .code(code),
@@ -38,6 +42,13 @@ module pa_cal_reset_tb;
             end
     endtask
 
+    task automatic sample_for(input int cycles, input string phase);
+        repeat (cycles) begin
+            @(negedge clk);
+            sample(phase);
+        end
+    endtask
+
     initial begin
         // supplies up, inputs unknown, the reset asserted before the clock starts
         #5 rst_n = 1'b0;
@@ -47,43 +58,45 @@ module pa_cal_reset_tb;
             forever #(PERIOD_NS / 2) clk = ~clk;
         join_none
 
-        // the comparator is unpowered and en undriven while the reset is held
-        repeat (4) begin
-            @(negedge clk);
-            sample("in reset");
-        end
+        // each combination of pd and lp: the comparator unpowered and en undriven while the reset is held, pd and lp
+        // unknown for its first cycles
+        for (int mode = 0; mode < 4; mode++) begin
+            sample_for(2, $sformatf("in reset, pd and lp unknown, before mode %0d", mode));
+            pd = mode[1];
+            lp = mode[0];
+            sample_for(3, $sformatf("in reset, pd %b lp %b", pd, lp));
 
-        // release with en low and the comparator still unknown
-        en = 1'b0;
-        @(negedge clk);
-        rst_n = 1'b1;
-        repeat (16) begin
+            // release with en low and the comparator still unknown, then any sleep ends
+            en = 1'b0;
             @(negedge clk);
-            sample("idle after reset");
-        end
+            rst_n = 1'b1;
+            sample_for(16, $sformatf("idle after reset, pd %b lp %b", pd, lp));
+            pd = 1'b0;
+            sample_for(8, $sformatf("idle after pd, lp %b", lp));
 
-        // one search with the comparator up
-        valid = 1'b1;
-        cmp = 1'b0;
-        en = 1'b1;
-        repeat (72) begin
-            @(negedge clk);
-            cmp = ~cmp;
-            sample("in a search");
-        end
+            // one search with the comparator up, through any wake wait
+            valid = 1'b1;
+            cmp = 1'b0;
+            en = 1'b1;
+            repeat (90) begin
+                @(negedge clk);
+                cmp = ~cmp;
+                sample($sformatf("in a search, lp %b", lp));
+            end
 
-        // reset again during a search
-        en = 1'b0;
-        repeat (4) @(negedge clk);
-        en = 1'b1;
-        repeat (30) @(negedge clk);
-        rst_n = 1'b0;
-        cmp = 1'bx;
-        valid = 1'bx;
-        #1 sample("at once after a reset in a search");
-        repeat (3) begin
-            @(negedge clk);
-            sample("in the second reset");
+            // reset again during a search, every input but the clock unknown
+            en = 1'b0;
+            repeat (4) @(negedge clk);
+            en = 1'b1;
+            repeat (30) @(negedge clk);
+            rst_n = 1'b0;
+            en = 1'bx;
+            pd = 1'bx;
+            lp = 1'bx;
+            cmp = 1'bx;
+            valid = 1'bx;
+            #1 sample("at once after a reset in a search");
+            sample_for(3, "in the second reset");
         end
 
         $display("summary samples %0d unknowns %0d", samples, unknowns);

@@ -19,8 +19,10 @@ class Cases(unittest.TestCase):
 
     def test_failed_case_stays_listed(self):
         cases, failures, misses = bench.parse_cases(case("cases_miss.log"))
-        self.assertEqual((cases, failures), (3, 2))
+        self.assertEqual((cases, failures), (3, 3))
         self.assertEqual(misses, ["case 2 target 63: code 0 at cycle 3, not the reset code",
+                                  "case 3 en 10 cycles after pd fell: comparator strobed within 5 us of pd falling or "
+                                  "lp changing",
                                   "target code 5 has no case"])
 
     def test_count_that_differs_fails(self):
