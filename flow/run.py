@@ -18,6 +18,7 @@ CORNERS = {
     "fast_hot": "ff_100C_1v95",
 }
 TYPICAL = "tt_025C_1v80"
+TYPICAL_VDD = 1.8
 STAGE = "sky130hd/pa_cal/base"
 
 # timing with one corner loaded, the routed database and its extracted wiring
@@ -128,6 +129,17 @@ def total_power(text):
     return watts
 
 
+def leakage_current(text):
+    """Leakage current in microamps from the typical supply, from the leakage power of the same report."""
+    try:
+        watts = float(json.loads(text)["Total"]["leakage"])
+    except (ValueError, KeyError, TypeError):
+        raise FlowFailure("the power report has no leakage total") from None
+    if not (math.isfinite(watts) and watts > 0):
+        raise FlowFailure(f"the power report gives a leakage of {watts} W")
+    return watts / TYPICAL_VDD * 1e6
+
+
 def read(path):
     if not path.is_file():
         raise FlowFailure(f"missing report {path}")
@@ -174,7 +186,9 @@ def main():
         run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", "timing.tcl"], place / "timing.log",
             corner_environment, 5)
         figures[corner] = corner_figures(read(place / "timing.log"))
-    power = total_power(read(folder / "typical" / "power.json"))
+    power_report = read(folder / "typical" / "power.json")
+    power = total_power(power_report)
+    leakage = leakage_current(power_report)
 
     setup = {corner: figures[corner]["setup_slack"] for corner in CORNERS}
     hold = {corner: figures[corner]["hold_slack"] for corner in CORNERS}
@@ -187,6 +201,7 @@ def main():
     print(f"antenna_violations = {antennas}")
     print(f"violations = {drc + antennas}")
     print(f"power_uw = {power * 1e6:.3f}")
+    print(f"leakage_ua = {leakage:.5f}")
     print(f"cells = {figures['typical']['cells']:.0f}")
     print(f"cell_area_um2 = {figures['typical']['cell_area']:.1f}")
 

@@ -77,5 +77,16 @@ class Power(unittest.TestCase):
             flow.total_power('{"Total": {"total": 0.0}}')
 
 
+class Leakage(unittest.TestCase):
+    def test_known_answer(self):
+        self.assertAlmostEqual(flow.leakage_current(case("power.json")), 5.22e-10 / 1.8 * 1e6)
+
+    def test_missing_or_unreadable_leakage_fails(self):
+        for text in (case("power_cut.json"), '{"Total": {"total": 1.22e-05}}', '{"Total": {"leakage": "n/a"}}',
+                     '{"Total": {"leakage": 0.0}}', '{"Total": {"leakage": NaN}}', ""):
+            with self.assertRaises(flow.FlowFailure, msg=text[:40]):
+                flow.leakage_current(text)
+
+
 if __name__ == "__main__":
     unittest.main()
