@@ -13,9 +13,9 @@ module pa_cal (
 );
 
     localparam logic [5:0] RESET_CODE = 6'd32;
-    localparam int SETTLE_CYCLES = 8;
-    localparam int BIT_CYCLES = 4;
-    localparam int STROBE_DELAY = 3;
+    localparam int SETTLE_CYCLES = 6;
+    localparam int BIT_CYCLES = 5;
+    localparam int STROBE_DELAY = 4;
     localparam int WAKE_CYCLES = 40;
 
     typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, FINISHED} state_t;

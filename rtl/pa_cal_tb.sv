@@ -6,12 +6,12 @@ module pa_cal_tb;
     localparam int RESET_CODE = 32;
     localparam int MAX_CYCLES = 400;
 
-    // reference sequence, in cycles after en rose at a falling edge: Start at 3, 8 of Settle, then 4 a bit, with the
-    // strobe 3 cycles after the trial code changed
+    // reference sequence, in cycles after en rose at a falling edge: Start at 3, 6 of Settle, then 5 a bit, with the
+    // strobe 4 cycles after the trial code changed
     localparam int START_CYCLE = 3;
-    localparam int SETTLE_CYCLES = 8;
-    localparam int BIT_CYCLES = 4;
-    localparam int STROBE_DELAY = 3;
+    localparam int SETTLE_CYCLES = 6;
+    localparam int BIT_CYCLES = 5;
+    localparam int STROBE_DELAY = 4;
     localparam int DONE_CYCLE = START_CYCLE + SETTLE_CYCLES + 6 * BIT_CYCLES;
 
     // wake wait: Settle may end 40 cycles after the logic wakes (two cycles after pd falls) or registers a change of
