@@ -21,7 +21,7 @@ build/netlist/bias_dac.spice: scripts/bias_dac_netlist.py
 	python3 scripts/bias_dac_netlist.py $@
 
 # drawn cells, one klayout script and one configuration each; those with fingers are merged for the amplifier
-DRAWN := pa_output bias_dac sense_pair comparator pa_driver pa_match
+DRAWN := pa_output bias_dac sense_pair comparator pa_driver pa_match bias_ref
 MERGED := pa_output bias_dac comparator pa_driver
 CELL_CONFIGS := $(DRAWN:%=signoff/%.toml)
 
