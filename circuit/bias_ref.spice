@@ -27,18 +27,15 @@ xmaster_0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmaster_1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58
-* the copies' gates leave iref in sleep and are grounded, while the master goes on sinking the pin's current
-xgate_pass_n mirror pd_b iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgate_pass_p mirror pd iref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgate_off mirror pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+* sleep grounds the mirror's gates and sinks the pin's current, which the system may leave on. A transmission
+* gate that kept the master alive lagged iref by 0.14 V for microseconds at ss_cold, its devices in weak inversion.
+xgate_off iref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1:1 copy into the reference resistor, one cell of it switched out in the low-power mode
 * both cells sit behind equal switches, so their drains stay together
-xcopy_ref_0 ref_on mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
+xcopy_ref_0 ref_on iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58
-xcopy_ref_1 ref_lp mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
+xcopy_ref_1 ref_lp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58
 xref_switch_0 ref_low vdd ref_on vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -48,15 +45,15 @@ xref_switch_1 ref_low lp_b ref_lp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 xcascode_ref ref divider ref_low vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58
 * five cells sink 50 uA from the unit diode
-xcopy_unit_0 vbp mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
+xcopy_unit_0 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58
-xcopy_unit_1 vbp mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
+xcopy_unit_1 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58
-xcopy_unit_2 vbp mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
+xcopy_unit_2 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58
-xcopy_unit_3 vbp mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
+xcopy_unit_3 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58
-xcopy_unit_4 vbp mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
+xcopy_unit_4 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * pmos unit diode and driver bias
@@ -189,7 +186,7 @@ xdriver_feed feed_high iref vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1
 * near threshold from vdd, so it adds some 10 uA at ff_hot with vdd high and almost nothing cold
 xdriver_warm feed_low iref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=1 nf=1
 + ad=1.885 as=1.885 pd=7.08 ps=7.08
-* the feeds' gates stay on the live master in sleep, so their drains are cut instead
+* the feeds' gates are grounded in sleep, so their drains are cut
 * thick oxide on the vpa feed, whose drain rises to vpa when cut
 xfeed_switch_high ibd pd_b feed_high vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -226,10 +223,4 @@ xclamp_vbias vbias pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 * thick oxide, because vcas is near 2 V when awake
 xclamp_vcas vcas pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* wire estimates
-cw_vcas vcas vss 50f
-cw_ref ref vss 20f
-cw_vbp vbp vss 30f
-cw_ibd ibd vss 30f
 .ends bias_ref

@@ -24,7 +24,7 @@ PLATE_CLEAR = 1500    # other met3 from a capm, over the 1.2 um that capm.2b ask
 
 # the schematic's matched groups and their counts
 MIRROR_GROUPS = {"master": 2, "copy_ref": 2, "copy_unit": 5}
-ARRAY_GROUPS = {"diode": 12, "diode_low": 18, "driver_bias": 7, "driver_bias_low": 11}
+ARRAY_GROUPS = {"diode": 12, "diode_low": 18, "driver_bias": 7, "driver_bias_low": 17}
 ARRAY_DRAINS = {"diode": "vbp", "diode_low": "diode_low", "driver_bias": "ibd", "driver_bias_low": "driver_low"}
 
 # drain tracks over each pfet unit row, from the row's lower diffusion edge
@@ -34,8 +34,7 @@ ARRAY_SLOTS = {"vbp": 800, "diode_low": 1900, "ibd": 3000, "driver_low": 4100}
 THIN_N = [
     ("pd_inv_n", ["pd_b", "vss"], ["pd"], 1000),
     ("lp_inv_n", ["lp_b", "vss"], ["lp"], 1000),
-    ("gate_off", ["mirror", "vss"], ["pd"], 1000),
-    ("gate_pass_n", ["mirror", "iref"], ["pd_b"], 1000),
+    ("gate_off", ["iref", "vss"], ["pd"], 1000),
     ("ref_switch_0", ["ref_on", "ref_low"], ["vdd"], 2000),
     ("ref_switch_1", ["ref_lp", "ref_low"], ["lp_b"], 2000),
     ("feed_switch_low", ["feed_low", "ibd"], ["pd_b"], 2000),
@@ -45,7 +44,6 @@ THIN_N = [
 THIN_P = [
     ("pd_inv_p", ["pd_b", "vdd"], ["pd"], 2000),
     ("lp_inv_p", ["lp_b", "vdd"], ["lp"], 2000),
-    ("gate_pass_p", ["mirror", "iref"], ["pd"], 1000),
     ("clamp_vbp", ["vbp", "vdd"], ["pd_b"], 2000),
     ("diode_switch", ["diode_low", "vbp"], ["lp_b"], 4000),
     ("driver_switch", ["driver_low", "ibd"], ["lp_b"], 2000),
@@ -69,15 +67,15 @@ THICK_VPA = [
 THICK_VDD = [("driver_warm", ["feed_low", "vdd"], ["iref"], 6500, 1000)]
 
 # track order in every channel, nearest the lower row first
-NET_ORDER = ["vdd", "pd", "pd_b", "lp", "lp_b", "mirror", "iref", "ref_on", "ref_lp", "ref_low", "vbp", "diode_low",
+NET_ORDER = ["vdd", "pd", "pd_b", "lp", "lp_b", "iref", "ref_on", "ref_lp", "ref_low", "vbp", "diode_low",
              "driver_low", "ibd", "feed_low", "vbias", "shift_a", "pd_hv", "ref", "stack_mid", "feed_high", "divider",
              "vcas", "divider_top"]
 # met3 spines right of the large mim, left to right; divider is the mim's own bottom plate
-SPINES = ["iref", "mirror", "ref_on", "ref_lp", "vbp", "diode_low", "driver_low", "ibd", "ref_low", "pd", "pd_b",
+SPINES = ["iref", "ref_on", "ref_lp", "vbp", "diode_low", "driver_low", "ibd", "ref_low", "pd", "pd_b",
           "feed_low", "vpa", "vdd", "vss"]
 POWER = ("vpa", "vdd", "vss")
 PORTS = ["iref", "ref", "vbp", "ibd", "vcas", "vbias", "vdd", "vpa", "vss", "pd", "lp"]
-PROBES = ["ref_low", "mirror", "divider", "pd_b", "pd_hv", "lp_b"]
+PROBES = ["ref_low", "divider", "pd_b", "pd_hv", "lp_b"]
 
 
 @dataclasses.dataclass
@@ -90,7 +88,7 @@ class RefPlan:
     unit_pitch: int = 3000
     unit_gap: int = 1700             # between pfet unit rows, holding an n-tap rung and both rows' gate heads
     array_rows: int = 3              # active units, without the dummy ring
-    array_columns: int = 16
+    array_columns: int = 18
     thin_l: int = 150
     resistor_w: int = 1000
     divider_top_l: int = 25000
@@ -363,7 +361,7 @@ def draw_mirror(drawing, plan, order, y0, spines):
             nets[place] = next(refs)
         elif role != "dummy":
             nets[place] = drains[role]
-    tracks = channel_tracks(set(nets.values()) | {"mirror"}, y1 + 1300)
+    tracks = channel_tracks(set(nets.values()) | {"iref"}, y1 + 1300)
     gate_y = y1 + HEAD_GAP + 165
     drawing.box("nsdm", xs[0] - half - SD_MIN - IMPLANT, y0 - IMPLANT, xs[-1] + half + SD_MIN + IMPLANT, y1 + IMPLANT)
     pins = {}
@@ -380,7 +378,7 @@ def draw_mirror(drawing, plan, order, y0, spines):
         net = nets[place]
         sd_column(drawing, xc + offset, y0, y1, met1_high=tracks[net])
         via(drawing, xc + offset, tracks[net], "met1", "met2")
-        gate = "iref" if role == "master" else "mirror"
+        gate = "iref"
         via(drawing, xc, gate_y, "li", "met1")
         to_track(drawing, xc, gate_y, tracks[gate])
         pins.setdefault(net, []).append(xc + offset)

@@ -78,7 +78,8 @@ class Placement(unittest.TestCase):
 
     def test_odd_singles_beside_the_centre(self):
         roles = bias_ref.array_roles(PLAN)
-        self.assertEqual({roles[(1, 7)], roles[(1, 8)]}, {"driver_bias", "driver_bias_low"})
+        middle = PLAN.array_columns // 2
+        self.assertEqual({roles[(1, middle - 1)], roles[(1, middle)]}, {"driver_bias", "driver_bias_low"})
 
     def test_odd_groups_share_the_centre(self):
         roles = bias_ref.centroid_places([(0, 0), (1, 0), (2, 0)], {"a": 1, "b": 1, "c": 1})
@@ -130,7 +131,7 @@ class DrawnMirror(unittest.TestCase):
     def test_gates_on_their_lines(self):
         for centre, drain, gate in self.units[1:-1]:
             with self.subTest(x=centre):
-                self.assertEqual(gate, ["iref"] if drain == ["iref"] else ["mirror"])
+                self.assertEqual(gate, ["iref"])
 
     def test_common_centroid(self):
         places = [(centre, self.group(drain)) for centre, drain, _ in self.units[1:-1]]
