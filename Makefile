@@ -22,7 +22,7 @@ build/netlist/bias_dac.spice: scripts/bias_dac_netlist.py
 
 # drawn cells, one klayout script and one configuration each; those with fingers are merged for the amplifier
 DRAWN := pa_output bias_dac sense_pair comparator pa_driver pa_match bias_ref
-MERGED := pa_output bias_dac comparator pa_driver
+MERGED := pa_output bias_dac comparator pa_driver bias_ref
 CELL_CONFIGS := $(DRAWN:%=signoff/%.toml)
 
 layout:
@@ -74,14 +74,14 @@ two-tone: extracted
 	cp build/two_tone/spec/two_tone/tt/two_tone_record.csv doc/two_tone.csv
 
 # the datasheet's runs at every corner with the core extracted, outside the sign-off run, then its figures in doc/.
-# power sweeps 8 dB past its sign-off range to find the input at which a stress row first breaks. signoff refuses
-# --at for a deck that never uses the parameter, so power runs on its own.
+# power sweeps 8 dB past its sign-off range in both modes to find the input at which a stress row first breaks.
+# signoff refuses --at for a deck that never uses the parameter, so the power sweeps run on their own.
 DATASHEET_JOBS ?= 6
 datasheet: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) ac cal -j $(DATASHEET_JOBS) --out build/datasheet/ac_cal
-	$(SIGNOFF) sim $(CONFIG) power --at extend_db=8 -j $(DATASHEET_JOBS) --out build/datasheet/power
+	$(SIGNOFF) sim $(CONFIG) power power_lp --at extend_db=8 -j $(DATASHEET_JOBS) --out build/datasheet/power
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/datasheet/model
-	$(PYTHON_EXE) scripts/plots.py power sparameters iq waveform model pa_output bias_dac cells
+	$(PYTHON_EXE) scripts/plots.py power sparameters iq waveform model modes pa_output bias_dac cells
 
 system: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) system --corner tt

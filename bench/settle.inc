@@ -2,7 +2,7 @@
 .control
 set num_threads=1
 save v(sense)
-tran 1n 5u
+tran 2n 5u
 let settle_ns = 0
 foreach edge 1 2 3 4
   let step_at = $edge*1u

@@ -37,10 +37,21 @@ xcopy_ref_0 ref_on iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58
 xcopy_ref_1 ref_lp iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58
-xref_switch_0 ref_low vdd ref_on vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref_switch_1 ref_low lp_b ref_lp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* thick switches with vpa-level gates. Thin ones gated from vdd sat near threshold at ss_cold with their sources
+* near 0.95 V, and their drop took 0.4% off the copy.
+xref_switch_0 ref_low shift_a ref_on vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_switch_1 ref_low ref_enable ref_lp vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lp up to vpa for the reference switch, ref_enable low in the low-power mode
+xshift_lp_n1 lp_shift lp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xshift_lp_n2 ref_enable lp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xshift_lp_p1 lp_shift ref_enable vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshift_lp_p2 ref_enable lp_shift vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 * thick oxide because ref sits within 0.4 V of vpa; the divider gate leaves the copy about 1 V
 xcascode_ref ref divider ref_low vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=4.58 ps=4.58

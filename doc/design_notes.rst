@@ -271,6 +271,46 @@ Reference node settling after power-up
     takes its first decision 18 cycles (2.25 us) after ``en``, so ``en`` raised as the supplies reach their range is
     still safe. The ``cal_fast`` run covers this case.
 
+Modes
+-----
+
+Low-power codes at the bottom of the DAC
+    Halving the unit current with twelve more pfet diodes moved the trimmed code of the low-power mode from 22 to 11
+    at tt and from 17 to 2 at ff_hot (``trim_lp`` on the schematic), far below the 8 to 55 range of the full bias.
+    The replica's current falls faster than the master's at half the current density, so half the master current
+    gives more than half the replica current. Eighteen more diodes take the unit current to 0.4 of its full value,
+    and the codes are 26 at tt, 36 at ss_cold and 16 at ff_hot.
+
+Low-power gain under 14 dB
+    With the driver's bias held at its full-bias value, the low-power gain was 13.94 dB at tt on the schematic
+    (``ac_lp``), because the output stage's gm falls with its halved current. The low-power driver cells on
+    ``vbp`` were the lever, tried at three sizes with every other block extracted. Eleven cells (29 uA from the
+    mirror, as at full bias) left the gain at tt 3.6 dB under its full-bias value and the driver's gate at 2.19 V of
+    \|Vgs\| at 3 dB beyond P1dB. Twenty-two cells (48 uA) gave 17.4 dB at ss_hot but 35.4 mW of low-power quiescent
+    power at tt on the schematic, too close to 36 mW. Seventeen cells (about 40 uA) give 15.6 dB or more at ss_hot
+    and 34.3 mW at tt, and the oxide rows of the low-power sweep hold with 0.1 V to spare (``ac_lp``, ``power_lp``
+    and an operating-point probe, all at every corner with the other blocks extracted).
+
+Copy gates behind a transmission gate
+    The first sleep switch of the reference mirror was a transmission gate between ``iref`` and the copies' gates,
+    which kept the master alive in sleep. At ss_cold with vdd at 1.62 V both of its devices sat near threshold
+    (the nfet's source and the pfet's reversed body both near 0.95 V), and the copies' gates lagged ``iref`` by 0.14
+    V 0.4 us after the supplies and by 10 mV after 3 us. ``cal_fast`` then trimmed to code 23 against 28 from a
+    static search, 6.5% low. The pass devices are gone and ``pd`` grounds ``iref`` itself, sinking the pin's 20 uA,
+    which the sleep current does not count. The feeds' gates sit on ``iref`` too, so their drains are cut by
+    switches in series.
+
+Low-power settling at ss_hot
+    The first shortened sequence strobed 375 ns after each trial code (4 cycles a bit and 8 of Settle, 35 cycles
+    from ``en``). The sense node of the low-power mode took 196.5 ns at ss_hot to come within 0.25 mV after a
+    16-code step, more than half the wait (``dac_settle_lp`` with the other blocks extracted). A bit is now 5
+    cycles with the strobe 500 ns after the trial code, and Settle is 6 cycles, which gives 39 cycles from ``en``
+    (38.8 from the 50% points).
+
+Wire estimates left on a drawn cell
+    The first LVS of the drawn ``bias_ref`` failed on its four wire-estimate capacitors, which signoff refuses as
+    ideal elements. They left the schematic when the cell was drawn, as those of the other cells had.
+
 Drawn core
 ----------
 

@@ -186,14 +186,16 @@ Review of the remaining cells and the modes
      - high
      - The system stops ``clk`` while ``pd`` is high, the sleep bench stops it, and anything left clocked counts
        with the flow's clocked power.
-     - not built yet: the sleep rows and the datasheet's sequencing rules come with the sleep mode
+     - the ``sleep`` testbench, which holds ``clk`` low through the sleep, with ``sleep_current_tt`` and
+       ``sleep_current``; the ``flow_leakage`` row for the logic; the datasheet's sequencing rules
    * - E2
      - With the sources switched off, ``vbias``, ``ibd`` and ``vcas`` decay through diodes in weak inversion. At tt
        the output stage still draws about 8 uA 10 us after ``pd``, and 1 uA only after about 110 us.
      - high
      - ``pd`` also pulls ``vbias``, ``ibd`` and ``vcas`` (through a thick-oxide device) to vss and ``vbp`` to vdd,
        each within 1 us at ss_cold, and the sleep current is read 10 us after ``pd`` rises.
-     - not built yet: the sleep rows at every corner come with the sleep mode
+     - ``sleep_clamp``, ``sleep_current_tt`` and ``sleep_current`` at every corner, and the planted fault
+       ``feed_switch_on``
    * - E3
      - A row holding the match capacitor at 1.25 pF within 10% fails a correct cell, because the kit's capacitance
        corners move a MIM by -12% to +12%.
@@ -208,12 +210,13 @@ Review of the remaining cells and the modes
      - The comparator's input pair grows to about four times its area and its 3-sigma offset row tightens to
        1.125% of the 0.4 V drop (4.5 mV). The offset at the low-power common mode and the low-power trim rows come
        with the low-power mode.
-     - ``comparator_offset`` (30 samples at tt and ss_cold, comparator extracted); the low-power rows are not
-       built yet
+     - ``comparator_offset`` and ``lp_comparator_offset`` (30 samples at tt and ss_cold, comparator extracted),
+       ``lp_iq_trim`` (30 samples at ss_cold and ff_hot) and ``lp_iq_cal`` (8 samples at ss_cold and ff_hot)
    * - E5
      - With ``pd`` falling and ``en`` rising together, or ``lp`` changed during a search, the first strobes come
        while the bias still settles, and the code ends up to 20% high with ``done`` high.
      - medium
      - The logic waits at least 5 us after ``pd`` falls or ``lp`` changes before its first strobe, and a change of
        ``lp`` during a search returns it to idle with ``done`` low.
-     - not built yet: the logic bench cases and the two ``cal`` cases at ss_cold come with the modes
+     - the logic testbench's sleep, ``lp`` and wake-wait cases, and the ``cal_wake`` and ``cal_lp_change``
+       testbenches at ss_cold with their Iq and static-search rows

@@ -35,8 +35,6 @@ THIN_N = [
     ("pd_inv_n", ["pd_b", "vss"], ["pd"], 1000),
     ("lp_inv_n", ["lp_b", "vss"], ["lp"], 1000),
     ("gate_off", ["iref", "vss"], ["pd"], 1000),
-    ("ref_switch_0", ["ref_on", "ref_low"], ["vdd"], 2000),
-    ("ref_switch_1", ["ref_lp", "ref_low"], ["lp_b"], 2000),
     ("feed_switch_low", ["feed_low", "ibd"], ["pd_b"], 2000),
     ("clamp_ibd", ["ibd", "vss"], ["pd"], 2000),
     ("clamp_vbias", ["vbias", "vss"], ["pd"], 4000),
@@ -53,6 +51,10 @@ THICK_N = [
     ("shift_n1", ["shift_a", "vss"], ["pd"], 6000, 500),
     ("shift_n2", ["pd_hv", "vss"], ["pd_b"], 6000, 500),
     ("cascode_ref", ["ref", "ref_low"], ["divider"], 4000, 500),
+    ("ref_switch_0", ["ref_on", "ref_low"], ["shift_a"], 4000, 500),
+    ("ref_switch_1", ["ref_lp", "ref_low"], ["ref_enable"], 4000, 500),
+    ("shift_lp_n1", ["lp_shift", "vss"], ["lp_b"], 6000, 500),
+    ("shift_lp_n2", ["ref_enable", "vss"], ["lp"], 6000, 500),
     ("feed_switch_high", ["feed_high", "ibd"], ["pd_b"], 4000, 500),
     ("clamp_vcas", ["vcas", "vss"], ["pd"], 10000, 500),
     ("divider_upper", ["stack_mid", "divider", "stack_mid", "divider", "stack_mid"], ["divider"] * 4, 10000, 500),
@@ -61,6 +63,8 @@ THICK_N = [
 THICK_VPA = [
     ("shift_p1", ["shift_a", "vpa"], ["pd_hv"], 1000, 500),
     ("shift_p2", ["pd_hv", "vpa"], ["shift_a"], 1000, 500),
+    ("shift_lp_p1", ["lp_shift", "vpa"], ["ref_enable"], 1000, 500),
+    ("shift_lp_p2", ["ref_enable", "vpa"], ["lp_shift"], 1000, 500),
     ("divider_switch", ["vpa", "divider_top", "vpa"], ["pd_hv", "pd_hv"], 10000, 500),
     ("driver_feed", ["feed_high", "vpa"], ["iref"], 1000, 4000),
 ]
@@ -68,10 +72,10 @@ THICK_VDD = [("driver_warm", ["feed_low", "vdd"], ["iref"], 6500, 1000)]
 
 # track order in every channel, nearest the lower row first
 NET_ORDER = ["vdd", "pd", "pd_b", "lp", "lp_b", "iref", "ref_on", "ref_lp", "ref_low", "vbp", "diode_low",
-             "driver_low", "ibd", "feed_low", "vbias", "shift_a", "pd_hv", "ref", "stack_mid", "feed_high", "divider",
-             "vcas", "divider_top"]
+             "driver_low", "ibd", "feed_low", "vbias", "shift_a", "pd_hv", "lp_shift", "ref_enable", "ref", "stack_mid",
+             "feed_high", "divider", "vcas", "divider_top"]
 # met3 spines right of the large mim, left to right; divider is the mim's own bottom plate
-SPINES = ["iref", "ref_on", "ref_lp", "vbp", "diode_low", "driver_low", "ibd", "ref_low", "pd", "pd_b",
+SPINES = ["iref", "ref_on", "ref_lp", "vbp", "diode_low", "driver_low", "ibd", "pd", "pd_b", "lp", "lp_b",
           "feed_low", "vpa", "vdd", "vss"]
 POWER = ("vpa", "vdd", "vss")
 PORTS = ["iref", "ref", "vbp", "ibd", "vcas", "vbias", "vdd", "vpa", "vss", "pd", "lp"]
@@ -547,7 +551,7 @@ def draw_thick(drawing, y_base, spines, labels, leads):
     drawing.box("met1", ring[2] - RING, ring[1], spines.x["vss"], ring[1] + RING)
     spines.rail("vss", ring[1] + RING // 2)
     draw_channel(drawing, tracks, pins, spines, ends=leads)
-    for net in ("ref", "pd_hv", "vcas"):
+    for net in ("ref", "pd_hv", "vcas", "ref_low"):
         labels[net] = ("met2", min(pins[net]), tracks[net])
     return {"tracks": tracks, "ring": ring, "top": ring[3] + 400}
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Draws the datasheet's figures from the runs of make datasheet and writes them into doc/ as PNG files:
 pa_power_sweep.png, pa_sparameters.png, pa_iq_calibration.png, pa_calibration_waveform.png, pa_model.png,
-pa_output_layout.png, bias_dac_layout.png and drawn_cells.png. Every input is read and checked before the first figure is drawn."""
+pa_modes_pae.png, pa_output_layout.png, bias_dac_layout.png and drawn_cells.png. Every input is read and checked
+before the first figure is drawn."""
 
 import argparse
 import math
@@ -40,7 +41,8 @@ LAYOUT_LAYERS = [
     ("capm", (89, 44), "#000000", False),
 ]
 SIZE = (6.4, 4.2)
-DRAWN_CELLS = ("pa_driver", "pa_output", "pa_match", "bias_dac", "sense_pair", "comparator")
+DRAWN_CELLS = ("pa_driver", "pa_output", "pa_match", "bias_dac", "sense_pair", "comparator", "bias_ref")
+MODES = {"full bias": "power", "low power": "power_lp"}
 DPI = 100
 
 
@@ -240,6 +242,23 @@ def load_power(runs, config):
     return {"corners": data, "worst": worst, "stress": limit, "rows": rows}
 
 
+def load_modes(runs, config):
+    """Both modes' power sweeps at every corner, with P1dB and the PAE at 10 dBm output."""
+    modes = {}
+    for mode, bench in MODES.items():
+        folders = run_folders(runs, bench, config["corners"])
+        corners = {}
+        for corner in config["corners"]:
+            path = folders[corner, 0] / "run.log"
+            text = read_text(path)
+            figures = read_figures(text)
+            corners[corner] = {"levels": read_levels(text, path)}
+            corners[corner] |= {name: need(figures, name, path) for name in ("p1db_dbm", "pae_10dbm_pct")}
+        worst = worst_corner({corner: corners[corner]["p1db_dbm"] for corner in corners})
+        modes[mode] = {"corners": corners, "worst": worst}
+    return modes
+
+
 def load_sparameters(runs, config):
     folders = run_folders(runs, "ac", config["corners"])
     data = {}
@@ -371,6 +390,24 @@ def draw_power(data, path):
     left.legend(fontsize=7)
     right.legend(fontsize=7)
     fig.suptitle("2.44 GHz into 50 ohm; dots: P1dB; dotted line: stress limit", fontsize=9)
+    fig.tight_layout()
+    save(fig, path)
+
+
+def draw_modes(data, path):
+    fig, axes = figure()
+    for (mode, values), colour in zip(data.items(), ("C0", "C3")):
+        shown = ["tt"] + ([values["worst"]] if values["worst"] != "tt" else [])
+        for corner, style in zip(shown, ("-", "--")):
+            levels = sorted(values["corners"][corner]["levels"], key=lambda level: level["pout_dbm"])
+            axes.plot([level["pout_dbm"] for level in levels], [level["pae_pct"] for level in levels],
+                      colour + style, label=f"{mode}, {corner}")
+    axes.axvline(10, color="0.5", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("Pout (dBm)")
+    axes.set_ylabel("PAE (%)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    fig.suptitle("2.44 GHz into 50 ohm, both rails counted; dotted line: 10 dBm", fontsize=9)
     fig.tight_layout()
     save(fig, path)
 
@@ -521,6 +558,7 @@ FIGURES = {
     "iq": ("pa_iq_calibration.png", lambda args, config: load_iq(args.runs, config), draw_iq),
     "waveform": ("pa_calibration_waveform.png", lambda args, config: load_waveform(args.runs, config), draw_waveform),
     "model": ("pa_model.png", lambda args, config: load_model(args.runs, config), draw_model),
+    "modes": ("pa_modes_pae.png", lambda args, config: load_modes(args.runs, config), draw_modes),
     "pa_output": ("pa_output_layout.png", lambda args, config: load_layout(args.gds, "pa_output"), draw_layout),
     "bias_dac": ("bias_dac_layout.png", lambda args, config: load_layout(args.gds, "bias_dac"), draw_layout),
     "cells": ("drawn_cells.png", lambda args, config: [load_layout(args.gds, cell) for cell in DRAWN_CELLS], draw_cells),
@@ -572,6 +610,12 @@ def summary(name, data):
             lines.append(f"{figure_name}: {min(everything):.4g} to {max(everything):.4g} over {len(everything)} runs, "
                          f"nominal tt {values['tt'][0]:.4g}")
             lines += [f"  {corner}: {min(runs):.4g} to {max(runs):.4g}" for corner, runs in values.items()]
+    elif name == "modes":
+        for mode, values in data.items():
+            corners = values["corners"]
+            for figure_name in ("p1db_dbm", "pae_10dbm_pct"):
+                lines.append(spread(f"{mode} {figure_name}", {corner: corners[corner][figure_name]
+                                                               for corner in corners}))
     elif name == "waveform":
         lines.append(f"done at {data['t_done'] * 1e6:.4g} us, code {data['code_final']:g}")
     return [f"{name}: {line}" for line in lines]

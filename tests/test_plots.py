@@ -46,6 +46,9 @@ def build_runs(folder, p1db=None, k_corner=None):
         if p1db and corner in p1db:
             text = text.replace("p1db_dbm = 16.10", f"p1db_dbm = {p1db[corner]}")
         (power / "run.log").write_text(text)
+        power_lp = spec / "power_lp" / f"{corner}_extend_db_8.0"
+        power_lp.mkdir(parents=True)
+        shutil.copy(CASES / "power_lp.log", power_lp / "run.log")
 
         ac = spec / "ac" / corner
         ac.mkdir(parents=True)
@@ -200,7 +203,7 @@ class Reading(unittest.TestCase):
 
 
 class Figures(unittest.TestCase):
-    FIGURES = ["power", "sparameters", "iq", "waveform", "model"]
+    FIGURES = ["power", "sparameters", "iq", "waveform", "model", "modes"]
 
     def test_every_figure_from_the_cases(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -211,6 +214,8 @@ class Figures(unittest.TestCase):
             self.assertIn("power: every stress row holds at every corner up to Pin = 0.67 dBm", out)
             self.assertIn("power: lowest P1dB at ff_cold", out)
             self.assertIn("waveform: done at 18 us, code 23", out)
+            self.assertIn("modes: full bias pae_10dbm_pct: 13.72 (tt) to 13.72 (tt), tt 13.72", out)
+            self.assertIn("modes: low power p1db_dbm: 16.62 (tt) to 16.62 (tt), tt 16.62", out)
             for name in self.FIGURES:
                 path = doc / plots.FIGURES[name][0]
                 self.assertTrue(path.is_file(), name)
@@ -240,6 +245,9 @@ class Figures(unittest.TestCase):
     def test_missing_corner(self):
         self.check_refused(lambda runs: shutil.rmtree(runs / "runs/spec/ac/ff_hot"), "no run at ff_hot")
 
+    def test_missing_mode(self):
+        self.check_refused(lambda runs: shutil.rmtree(runs / "runs/spec/power_lp"), "no run of bench power_lp")
+
     def test_empty_files(self):
         for name in ("runs/spec/power/tt_extend_db_8.0/run.log", "runs/spec/cal/ff_cold_sample_2/run.log",
                      "runs/spec/ac/ss_cold/sparameters.txt", "model/spec/model/tt/fine.csv"):
@@ -250,6 +258,7 @@ class Figures(unittest.TestCase):
         cases = [
             ("runs/spec/power/ff_hot_extend_db_8.0/run.log", "level 0.67 17.22", "level 0.67 17.2.2", "not a number"),
             ("runs/spec/power/tt_extend_db_8.0/run.log", "h3_dbc = -20.27\n", "", "prints no h3_dbc"),
+            ("runs/spec/power_lp/ss_hot_extend_db_8.0/run.log", "pae_10dbm_pct = 19.87\n", "", "prints no pae_10dbm"),
             ("runs/spec/ac/tt/sparameters.txt", " S_2_2             S_2_2", " S_2_2", "header"),
             ("runs/spec/ac/ss_hot/sparameters.txt", "4.6180000000e+00", "1.0000000000e+00", "least K"),
             ("runs/spec/cal/tt/calibration.txt", " 2.3000000000e+01 ", " nan ", "not a number"),
