@@ -34,6 +34,12 @@ extracted: layout
 	for cell in $(MERGED); do \
 		python3 scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
+# one cell drawn, extracted and merged again, for a planted fault that changes its layout script
+redraw-%:
+	$(PYTHON_EXE) layout/$*.py build/gds
+	$(SIGNOFF) extract signoff/$*.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice build/merged/$*.spice
+
 test:
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py' -v
 

@@ -39,16 +39,16 @@ set num_threads=1
 save v(out) v(valid) v(vdd)
 
 * read each decision late in its strobe, while valid still stands
-* ten strobes over 64 mV leave a 62.5 uV bracket, and its midpoint is printed
+* eight strobes over 32 mV leave a 125 uV bracket, and its midpoint is printed
 let clock = @vclk[pulse]
-let strobes = 10
+let strobes = 8
 let read_time = clock[2] + 120n
 repeat $&strobes
   stop when time = $&read_time
   let read_time = read_time + clock[6]
 end
 
-let span = 32m
+let span = 16m
 let low = -span
 let high = span
 let trial = 0
@@ -72,7 +72,7 @@ repeat $&strobes
   resume
 end
 
-* no figure when a strobe was invalid or the offset lies outside the 64 mV range
+* no figure when a strobe was invalid or the offset lies outside the 32 mV range
 let offset_mv = 1000*(low + high)/2
 let offset_pct = 100*(low + high)/2/drop
 echo "strobes_invalid = $&invalid"

@@ -300,6 +300,14 @@ Copy gates behind a transmission gate
     which the sleep current does not count. The feeds' gates sit on ``iref`` too, so their drains are cut by
     switches in series.
 
+Reference copy short at ss_cold
+    The low-power static trim of the first sign-off run reached -7.52% at ss_cold (mean less 3 sigma of 30
+    samples), against 7.5%, with a sample spread of 2.28% against 1.73% at full bias, most of it from the replica
+    pair at half its current. The reference copy into Rref was also 0.49% short of iref at ss_cold (``ref_copy``),
+    because its drain switches were thin nfets gated from vdd with their sources near 0.95 V, close to threshold at
+    -40 C, and the copy lost drain voltage across them. The switches are thick nfets with vpa-level gates, the
+    low-power one through a second level shifter, and the copy is within 0.1% at ss_cold (``ref_copy``, extracted).
+
 Low-power settling at ss_hot
     The first shortened sequence strobed 375 ns after each trial code (4 cycles a bit and 8 of Settle, 35 cycles
     from ``en``). The sense node of the low-power mode took 196.5 ns at ss_hot to come within 0.25 mV after a
