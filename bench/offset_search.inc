@@ -55,7 +55,8 @@ let trial = 0
 let invalid = 0
 alter vdifference dc = $&trial
 let tstop = clock[2] + 130n + (strobes - 1)*clock[6]
-tran 1n $&tstop
+* 2 ns steps gave the offsets of 1 ns steps to the bracket in six sampled runs, in two thirds of the time
+tran 2n $&tstop
 repeat $&strobes
   let last = length(time) - 1
   let half = v(vdd)[last]/2

@@ -35,7 +35,7 @@ Block diagram
                          ^ code[5:0]                         [ comparator on vpa ]-- ref --Rref-- vpa
                          |                                     | cmp, valid   ^
                     [ pa_cal logic ] <-------------------------+      [ bias_ref ] <-- iref
-                      clk  rst_n  en  -> done
+                      clk  rst_n  en  pd  lp  -> done                              ^ pd  lp
 
 Pins
 ----
@@ -68,6 +68,14 @@ Pins
      - input
      - vdd
      - a rising edge starts a calibration
+   * - pd
+     - input
+     - vdd
+     - sleep while high: the bias is off and its nodes are clamped, the logic keeps its code and ``done``
+   * - lp
+     - input
+     - vdd
+     - low-power bias while high: the output stage trims to 8 mA; a change lowers ``done``
    * - iref
      - input
      - analog
@@ -101,7 +109,7 @@ Supplies
      - Loads
    * - vdd
      - 1.62 to 1.98 V
-     - driver, bias references, DAC, calibration logic, logic levels of clk, rst_n, en and done
+     - driver, bias references, DAC, calibration logic, logic levels of clk, rst_n, en, pd, lp and done
    * - vpa
      - 3.0 to 3.6 V
      - output stage, replica, comparator core, sense and reference resistors
@@ -117,8 +125,9 @@ the total stays 63.6 mW.
 Calibration timing
 ------------------
 
-``en`` must rise after vdd and vpa are both within their ranges. The calibration then takes 59 cycles of the 8 MHz
-clock (58.8 cycles from the 50% point of ``en`` to that of ``done``, 7.35 us).
+``en`` must rise after vdd and vpa are both within their ranges, and no sooner than 5 us after ``pd`` falls or
+``lp`` changes. The calibration then takes 39 cycles of the 8 MHz clock (38.8 cycles from the 50% point of ``en``
+to that of ``done``, 4.85 us, ``cal`` and ``cal_lp`` in the ``check`` run).
 
 .. list-table::
    :header-rows: 1
@@ -137,15 +146,20 @@ clock (58.8 cycles from the 50% point of ``en`` to that of ``done``, 7.35 us).
      - 1
      - code 32, ``done`` low
    * - Settle
-     - 8
-     - the bias network starts up with the comparator idle
+     - 6
+     - the bias network starts up with the comparator idle, and Settle lasts to the end of any wake wait
    * - Bit k, k = 5 down to 0
-     - 8 each
-     - trial bit set, 6 cycles to settle, one strobe cycle, and the bit is kept when the comparator reports the
-       replica below target
-   * - Done
-     - 1
-     - ``done`` high, code held, comparator clock stopped until the next rising ``en`` or reset
+     - 5 each
+     - trial bit set, the comparator strobed 4 cycles (500 ns) later and its decision taken on the fifth cycle;
+       the bit is kept when the comparator reports the replica below target, and ``done`` rises with the decision
+       on bit 0
+   * - Wake wait
+     - 40
+     - after ``pd`` falls or ``lp`` changes, counted from the synchronised edge; no strobe comes before it ends
+
+The 500 ns from a trial code to its strobe is at least twice the settling of the sense node after the largest
+step of a bit decision, a 16-code step, which the ``dac_settle`` and ``dac_settle_lp`` testbenches hold to 250 ns
+at every corner.
 
 A strobe whose comparator outputs do not differ (``valid`` low) restarts the search from Start with ``done`` low, so
 a decision taken without vpa is never kept. A falling ``en`` during a search returns the logic to idle with the code

@@ -227,15 +227,21 @@ def stress_rows(rows):
 
 # loading each figure's data
 
-def load_power(runs, config):
-    folders = run_folders(runs, "power", config["corners"])
+def read_sweeps(runs, bench, corners, names):
+    """{corner: drive levels and the named figures} of a power sweep bench's nominal runs."""
+    folders = run_folders(runs, bench, corners)
     data = {}
-    for corner in config["corners"]:
+    for corner in corners:
         path = folders[corner, 0] / "run.log"
         text = read_text(path)
         figures = read_figures(text)
         data[corner] = {"levels": read_levels(text, path)}
-        data[corner] |= {name: need(figures, name, path) for name in POWER_FIGURES}
+        data[corner] |= {name: need(figures, name, path) for name in names}
+    return data
+
+
+def load_power(runs, config):
+    data = read_sweeps(runs, "power", config["corners"], POWER_FIGURES)
     rows = stress_rows(config["rows"])
     limit = stress_limit({corner: data[corner]["levels"] for corner in data}, rows)
     worst = worst_corner({corner: data[corner]["p1db_dbm"] for corner in data})
@@ -246,14 +252,7 @@ def load_modes(runs, config):
     """Both modes' power sweeps at every corner, with P1dB and the PAE at 10 dBm output."""
     modes = {}
     for mode, bench in MODES.items():
-        folders = run_folders(runs, bench, config["corners"])
-        corners = {}
-        for corner in config["corners"]:
-            path = folders[corner, 0] / "run.log"
-            text = read_text(path)
-            figures = read_figures(text)
-            corners[corner] = {"levels": read_levels(text, path)}
-            corners[corner] |= {name: need(figures, name, path) for name in ("p1db_dbm", "pae_10dbm_pct")}
+        corners = read_sweeps(runs, bench, config["corners"], ("p1db_dbm", "pae_10dbm_pct"))
         worst = worst_corner({corner: corners[corner]["p1db_dbm"] for corner in corners})
         modes[mode] = {"corners": corners, "worst": worst}
     return modes
