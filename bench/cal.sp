@@ -1,5 +1,5 @@
 padriver-biascal calibration from power-up, no rf
-.param t_vdd=1u t_vpa=3u ramp=2u t_clk=4u t_rst=5.5u t_en=8.03u t_search=14u
+.param t_vdd=1u t_vpa=2u ramp=2u t_clk=3u t_rst=4.5u t_en=6.03u t_search=12u
 .include top_fixture.inc
 
 * awake, full bias
@@ -22,7 +22,7 @@ save v(xtop.sense) v(xtop.ref) l.xtop.xrf.xlo.l1#branch v(xtop.xrf.vbias)
 
 * reset code before en
 .control
-meas tran iq_uncal avg l.xtop.xrf.xlo.l1#branch from=7u to=8u
+meas tran iq_uncal avg l.xtop.xrf.xlo.l1#branch from=5.3u to=6u
 let iq_uncal_error_pct = (iq_uncal/iq_target - 1)*100
 echo "iq_uncal_error_pct = $&iq_uncal_error_pct"
 

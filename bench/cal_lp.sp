@@ -1,5 +1,5 @@
 padriver-biascal calibration from power-up in the low-power mode, no rf
-.param t_vdd=1u t_vpa=3u ramp=2u t_clk=4u t_rst=5.5u t_en=8.03u
+.param t_vdd=1u t_vpa=2u ramp=2u t_clk=3u t_rst=4.5u t_en=6.03u
 .include top_fixture.inc
 
 * awake, reference and dac units at their low-power values from power-up
@@ -14,7 +14,7 @@ rout rf_out 0 50
 set num_threads=1
 save v(vdd) v(vpa) v(lp) v(en) v(done) i(vvdd) i(vvpa) l.xtop.xrf.xlo.l1#branch
 save v(xtop.d0) v(xtop.d1) v(xtop.d2) v(xtop.d3) v(xtop.d4) v(xtop.d5)
-tran 10n 13.8u
+tran 10n 12u
 .endc
 .include calibration.inc
 .include iq_after_done.inc

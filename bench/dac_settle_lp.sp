@@ -7,13 +7,13 @@ vlp lp_source 0 {vdd}
 .param band=0.25m
 .csparam band={band}
 
-* codes 32, 48, 32, 16, 32, each held 1 us, with the logic's 1 ns edges
+* codes 32, 48, 32, 16, 32, each held 0.6 us, with the logic's 1 ns edges
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
-vb4 b4 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0)
-vb5 b5 0 dc {vdd} pwl(0 {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd})
+vb4 b4 0 dc 0 pwl(0 0 0.6u 0 0.601u {vdd} 1.2u {vdd} 1.201u 0 1.8u 0 1.801u {vdd} 2.4u {vdd} 2.401u 0)
+vb5 b5 0 dc {vdd} pwl(0 {vdd} 1.8u {vdd} 1.801u 0 2.4u 0 2.401u {vdd})
 
 * rf ports terminated
 rin rf_in 0 50

@@ -55,8 +55,8 @@ let trial = 0
 let invalid = 0
 alter vdifference dc = $&trial
 let tstop = clock[2] + 130n + (strobes - 1)*clock[6]
-* 2 ns steps gave the offsets of 1 ns steps to the bracket in six sampled runs, in two thirds of the time
-tran 2n $&tstop
+* 2 ns steps moved the 3-sigma offset at the low-power common mode by 0.03 mV, so the steps stay at 1 ns
+tran 1n $&tstop
 repeat $&strobes
   let last = length(time) - 1
   let half = v(vdd)[last]/2

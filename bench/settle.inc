@@ -2,11 +2,11 @@
 .control
 set num_threads=1
 save v(sense)
-tran 2n 5u
+tran 2n 3u
 let settle_ns = 0
 foreach edge 1 2 3 4
-  let step_at = $edge*1u
-  let step_end = step_at + 1u
+  let step_at = $edge*0.6u
+  let step_end = step_at + 0.6u
   let final_from = step_end - 50n
   meas tran final avg v(sense) from=$&final_from to=$&step_end
   let outside = abs(v(sense) - final) - band

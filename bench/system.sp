@@ -1,5 +1,5 @@
 padriver-biascal whole circuit: power-up, calibration by its own logic, then 2.44 GHz at -10 dBm
-.param t_vdd=1u t_vpa=3u ramp=2u t_clk=4u t_rst=7u t_en=8.03u t_rf=15.6u
+.param t_vdd=1u t_vpa=2u ramp=2u t_clk=3u t_rst=5u t_en=6.03u t_rf=13.6u
 .include top_fixture.inc
 
 * awake, full bias
@@ -15,13 +15,13 @@ rload rf_out 0 50
 set num_threads=1
 save v(vdd) v(lp) v(vpa) v(en) v(done) i(vvdd) i(vvpa) v(rf_out)
 save v(xtop.d0) v(xtop.d1) v(xtop.d2) v(xtop.d3) v(xtop.d4) v(xtop.d5)
-tran 10n 15.63u
+tran 10n 13.63u
 
 * quiescent power after done, before the rf starts
-meas tran idd avg i(vvdd) from=15.45u to=15.6u
-meas tran ipa avg i(vvpa) from=15.45u to=15.6u
-meas tran vdd_q avg v(vdd) from=15.45u to=15.6u
-meas tran vpa_q avg v(vpa) from=15.45u to=15.6u
+meas tran idd avg i(vvdd) from=13.45u to=13.6u
+meas tran ipa avg i(vvpa) from=13.45u to=13.6u
+meas tran vdd_q avg v(vdd) from=13.45u to=13.6u
+meas tran vpa_q avg v(vpa) from=13.45u to=13.6u
 let pq_mw = -(idd*vdd_q + ipa*vpa_q)*1e3
 
 * output fundamental over the last 24 periods

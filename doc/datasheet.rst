@@ -15,8 +15,10 @@ bit while the replica draws less than its 2 mA target. The output device then dr
 The figures of this datasheet, its curves and its stress tables come from the runs of 2026-12-21 named under
 Electrical characteristics, made before ``pa_driver``, ``pa_match``, ``sense_pair`` and ``comparator`` were drawn and
 before the interstage and the input were retuned (0.72 nH drain coil, 6.8 pF drain bypass, 3.4 nH input shunt coil).
-Those runs have not been repeated on the drawn circuit, so the figures here describe the earlier circuit. The README
-gives the sign-off figures of the drawn circuit.
+Those runs have not been repeated on the drawn circuit, so the figures under Electrical characteristics, Curves and
+Device stress describe the earlier circuit. The figures of Supplies, Calibration timing and Modes come from the
+``modes`` run on the drawn circuit with its sleep and low-power modes, and the README gives every sign-off figure of
+that run.
 
 Block diagram
 -------------
@@ -35,7 +37,7 @@ Block diagram
                          ^ code[5:0]                         [ comparator on vpa ]-- ref --Rref-- vpa
                          |                                     | cmp, valid   ^
                     [ pa_cal logic ] <-------------------------+      [ bias_ref ] <-- iref
-                      clk  rst_n  en  pd  lp  -> done                              ^ pd  lp
+                      clk  rst_n  en  pd  lp  -> done                       ^ pd  lp
 
 Pins
 ----
@@ -118,9 +120,10 @@ Supplies
      - reference of the calibration target, from a source whose leakage across the pin is at most 0.1% of 20 uA
        (for example 100 Mohm in parallel with 1 pF)
 
-The quiescent power of all rails at the typical corner after calibration is 63.6 mW. The calibration logic draws no
-supply current in ngspice, so its share is taken from the power report of its OpenROAD flow, 13.1 uW at 8 MHz, and
-the total stays 63.6 mW.
+The quiescent power of all rails at the typical corner after calibration is 63.4 mW at full bias and 34.2 mW in the
+low-power mode (``modes`` run). The calibration logic draws no supply current in ngspice, so its share is taken from
+the power report of its OpenROAD flow at the tt library, 18.6 uW at 8 MHz, and the totals stay 63.4 and 34.2 mW.
+Asleep with ``clk`` stopped, both rails draw 0.006 uA at tt and the logic leaks 0.0006 uA.
 
 Calibration timing
 ------------------
@@ -165,11 +168,189 @@ A strobe whose comparator outputs do not differ (``valid`` low) restarts the sea
 a decision taken without vpa is never kept. A falling ``en`` during a search returns the logic to idle with the code
 held and ``done`` low.
 
-The logic is implemented on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow``) in 162 cells and 1547 um2
+The logic is implemented on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow``) in 234 cells and 2352 um2
 of cell area. Timed alone at the ss and ff libraries at -40 and 100 C with a 5% derate, its worst setup slack is
-59.49 ns (ss, -40 C) and its worst hold slack 0.191 ns (ff, -40 C) against the 125 ns clock, and it routes with no
-design-rule or antenna violation (``flow``, ``check`` run). Its self-checking testbench passes 98 cases, and its
-reset test in Icarus finds no unknown output (``logic``, ``check`` run).
+58.36 ns (ss, -40 C) and its worst hold slack 0.190 ns (ff, -40 C) against the 125 ns clock, and it routes with no
+design-rule or antenna violation (``flow``, ``modes`` run). Its self-checking testbench passes 171 cases, and its
+reset test in Icarus finds no unknown output (``logic``, ``modes`` run).
+
+Modes
+-----
+
+``pd`` and ``lp`` are vdd-domain inputs. The bias switches in ``bias_ref`` follow them directly, and the calibration
+logic takes both through synchronisers. Every figure of this section comes from the ``modes`` run, ``make check``
+of 2026-12-21 on the drawn circuit with every block simulated from its extracted layout (the README gives its
+report), and the figures of the later sections still describe the earlier circuit.
+
+Sleep
+~~~~~
+
+With ``pd`` high the reference mirror, the DAC units, the driver's bias and its feeds from vpa and vdd, and the
+cascode-gate divider are off. Clamps pull ``vbias``, ``ibd`` and ``vcas`` to vss (``vcas`` through a thick-oxide
+device) and ``vbp`` to vdd, and ``iref`` is grounded, so the pin's reference current, if the system leaves it on,
+flows to vss and is not counted below. The output stage, the replica and the driver then carry no current, and the
+cascode holds the drain with \|Vgd\| at most vpa. The logic keeps its code and ``done``, ignores ``en``, and a search
+in progress stops with ``done`` low. When ``pd`` falls, the amplifier wakes at the held code with no new search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 10 10 10 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - Supply current of vdd and vpa, 10 us after ``pd`` rises, ``clk`` stopped
+     - 0.002 (ss_cold)
+     - 0.006
+     - 1.36 (ff_hot)
+     - uA
+     - 0.8 at tt, 20
+   * - Leakage of the calibration logic, tt library (flow's power report)
+     -
+     - 0.0006
+     -
+     - uA
+     - 0.2
+   * - Time from ``pd`` rising until every clamped node is within 20 mV of its rail
+     - 0.17 (ff_cold)
+     - 0.27
+     - 0.43 (ss_hot)
+     - us
+     - 1
+   * - Output-stage Iq 5 us after ``pd`` falls, against its value before sleep
+     - -0.0001 (ff_hot)
+     - 0
+     - 0
+     - %
+     - within 2
+   * - Time after ``pd`` falls until the output-stage Iq is last within 2% of its value before sleep
+     - 0.77 (ff_hot)
+     - 1.13
+     - 1.80 (ss_cold)
+     - us
+     -
+   * - Thin-oxide \|Vgd\| of the output and replica devices and Vds of the reference copy in sleep
+     - 0.41 (ff_hot)
+     - 0.56
+     - 0.60 (ss_cold)
+     - V
+     - 1.98
+   * - Cascode \|Vgd\| in sleep
+     - 3.0 (ss)
+     - 3.3
+     - 3.6 (ff)
+     - V
+     - 5.5
+
+The sum of the transistors' sleep current and the logic's leakage is 0.007 uA at tt, against 1 uA.
+
+Low-power mode
+~~~~~~~~~~~~~~
+
+With ``lp`` high, ``bias_ref`` halves the reference current into Rref and takes the DAC unit current to 0.4 of its
+full value, so the replica trims to 1 mA and the output stage to 8 mA at codes of 17 (ff_hot) to 36 (ss_cold),
+against 18 to 29 at full bias. The driver's share of the mirror rises from 29 uA to about 40 uA in this mode, which
+keeps the gain above 14 dB with the output stage at half its current. A change of ``lp`` lowers ``done``, and a new
+calibration is needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 9 9 9 9 9 9 6
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Unit
+     - Limit
+   * - Output P1dB at 2.44 GHz into 50 ohm
+     - 16.44
+     - 16.61
+     - 14.79
+     - 16.43
+     - 15.06
+     - dBm
+     - 11
+   * - Small-signal gain at 2.44 GHz
+     - 17.64
+     - 18.70
+     - 15.77
+     - 21.52
+     - 16.93
+     - dB
+     - 14
+   * - Least stability factor K, 0.1 to 10 GHz
+     - 39.0
+     - 47.8
+     - 73.2
+     - 17.3
+     - 32.9
+     -
+     - 1
+   * - Greatest \|delta\|, 0.1 to 10 GHz
+     - 0.843
+     - 0.848
+     - 0.845
+     - 0.839
+     - 0.837
+     -
+     - 1
+   * - PAE at P1dB, both rails
+     - 38.2
+     - 41.1
+     - 32.4
+     - 39.7
+     - 31.1
+     - %
+     -
+   * - PAE at 10 dBm output, both rails
+     - 17.5
+     - 19.7
+     - 18.0
+     - 17.1
+     - 15.7
+     - %
+     -
+   * - PAE at 10 dBm output, full bias, for comparison
+     - 13.7
+     - 15.0
+     - 14.7
+     - 12.9
+     - 12.4
+     - %
+     -
+
+The quiescent power of both rails after the calibration in this mode is 34.2 mW at tt, against 36 mW. Over 8
+mismatch samples the calibrated Iq lies within -5.10 to +1.27% of 8 mA at ss_cold and ff_hot, and the calibration
+takes 38.8 cycles. The oxide stress of the low-power sweep up to 3 dB beyond its P1dB stays within the limits of
+the full bias: thin-oxide \|Vgs\| 1.80 V (ss_cold) and \|Vgd\| 1.86 V (ff_hot), cascode \|Vgd\| 4.98 V (ff_cold).
+
+The comparator's 3-sigma offset at this mode's common mode (vpa - 0.2 V) is -4.48 to +3.43 mV at tt over 30
+samples, against 4.5 mV, so it has almost no margin. The static trim of 30 samples gives -7.69 to +6.61% at
+ss_cold (mean and 3 sigma), which misses its 7.5% budget, and -5.53 to +4.50% at ff_hot. The README lists this
+with its reason.
+
+.. figure:: pa_modes_pae.png
+
+   PAE against output power at 2.44 GHz in both modes, tt and the corner of least P1dB of each mode, from the
+   ``power`` and ``power_lp`` runs of the ``modes`` run (``scripts/plots.py modes``).
+
+Sequencing
+~~~~~~~~~~
+
+- ``clk`` must be stopped while ``pd`` is high. It may stop in the same instant as ``pd`` rises, since ``pd`` acts on
+  the logic at once; a clock left running would add its clock power to the sleep current.
+- ``en`` should rise no sooner than 5 us after ``pd`` falls or ``lp`` changes. An earlier ``en`` is accepted, but its
+  first strobe waits until 5 us (40 cycles) have passed, and the calibration then takes longer than 39 cycles.
+- A change of ``lp`` lowers ``done``, and a change during a search returns the logic to idle with the code held.
+- With ``pd`` high from power-up, the supplies may ramp in any order. An ``en`` held high right through a sleep starts
+  no new search at wake-up.
+- ``rst_n`` should be held low for at least three ``clk`` cycles with ``lp`` driven, so the logic knows the mode.
 
 Electrical characteristics
 --------------------------
@@ -622,14 +803,14 @@ own input P1dB.
 Layout
 ------
 
-Every block but ``bias_ref`` is drawn, each by its own script in ``layout/`` (``make layout``) on the shared shapes
-of ``layout/primitives.py``. The coils are lumped models outside the drawn cells. The two figures below show the
-cells drawn first, and ``drawn_cells.png`` shows all six.
+Every block is drawn, each by its own script in ``layout/`` (``make layout``) on the shared shapes of
+``layout/primitives.py``. The coils are lumped models outside the drawn cells. The two figures below show the cells
+drawn first, and ``drawn_cells.png`` shows all seven.
 
 .. figure:: drawn_cells.png
 
-   The six drawn cells, each at its own scale, drawn by ``scripts/plots.py cells`` from the GDS of the sign-off run
-   that the README names.
+   The seven drawn cells, each at its own scale, drawn by ``scripts/plots.py cells`` from the GDS of the ``modes``
+   run.
 
 .. figure:: pa_output_layout.png
 

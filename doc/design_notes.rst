@@ -268,8 +268,9 @@ Reset code off target
 Reference node settling after power-up
     The ``ref`` node follows vpa through its 10 pF kickback capacitor and then discharges through 20 kohm, a time
     constant of 230 to 290 ns. It needs 0.9 to 1.7 us after the supplies to come within a quarter step. The logic
-    takes its first decision 18 cycles (2.25 us) after ``en``, so ``en`` raised as the supplies reach their range is
-    still safe. The ``cal_fast`` run covers this case.
+    took its first decision 18 cycles (2.25 us) after ``en`` in the 59-cycle sequence and takes it 13 cycles (1.6 us)
+    after ``en`` in the 39-cycle one, and ``cal_fast``, with ``en`` raised as the supplies reach their range, ends
+    within -1.20 to +0.06% of the target at every corner (``modes`` run).
 
 Modes
 -----
@@ -282,14 +283,14 @@ Low-power codes at the bottom of the DAC
     and the codes are 26 at tt, 36 at ss_cold and 16 at ff_hot.
 
 Low-power gain under 14 dB
-    With the driver's bias held at its full-bias value, the low-power gain was 13.94 dB at tt on the schematic
-    (``ac_lp``), because the output stage's gm falls with its halved current. The low-power driver cells on
-    ``vbp`` were the lever, tried at three sizes with every other block extracted. Eleven cells (29 uA from the
-    mirror, as at full bias) left the gain at tt 3.6 dB under its full-bias value and the driver's gate at 2.19 V of
-    \|Vgs\| at 3 dB beyond P1dB. Twenty-two cells (48 uA) gave 17.4 dB at ss_hot but 35.4 mW of low-power quiescent
-    power at tt on the schematic, too close to 36 mW. Seventeen cells (about 40 uA) give 15.6 dB or more at ss_hot
-    and 34.3 mW at tt, and the oxide rows of the low-power sweep hold with 0.1 V to spare (``ac_lp``, ``power_lp``
-    and an operating-point probe, all at every corner with the other blocks extracted).
+    With the driver's share of the mirror held at its full-bias 29 uA (eleven low-power cells on ``vbp``), the
+    low-power gain was 13.94 dB at tt, 3.6 dB under the full bias, because the output stage's gm falls with its
+    current, and the low-power sweep put 2.19 V of \|Vgs\| on a thin device at 3 dB beyond P1dB (``ac_lp`` and
+    ``power_lp`` at tt, every block a schematic). More low-power driver cells raise the driver's bias. With 1.5 and
+    2 times as many cells, ``ac_lp`` gave 15.6 and 17.4 dB at ss_hot with the other blocks extracted and
+    ``bias_ref`` a schematic, and an operating-point probe on the schematic gave 34.2 and 35.4 mW of quiescent power
+    at tt in the mode, against 36 mW. Seventeen cells (about 40 uA from the mirror) give 15.77 dB at ss_hot, 34.2 mW
+    at tt and a thin-oxide \|Vgd\| of 1.86 V at ff_hot in the low-power sweep (``modes`` run).
 
 Copy gates behind a transmission gate
     The first sleep switch of the reference mirror was a transmission gate between ``iref`` and the copies' gates,
@@ -307,6 +308,11 @@ Reference copy short at ss_cold
     because its drain switches were thin nfets gated from vdd with their sources near 0.95 V, close to threshold at
     -40 C, and the copy lost drain voltage across them. The switches are thick nfets with vpa-level gates, the
     low-power one through a second level shifter, and the copy is within 0.1% at ss_cold (``ref_copy``, extracted).
+    The trim row then read -7.69% at ss_cold (mean -0.54%, spread 2.38%) in the ``modes`` run, whose merged
+    ``bias_ref`` netlist draws its mismatch afresh. Each sample's low-power error is 1.33 times its full-bias error
+    with a correlation of 0.97 at ss_cold (1.21 and 0.96 at ff_hot), so the replica pair at half its current density
+    sets the spread, and the mean is the search's half step. Neither reaches 7.5% without a larger replica in
+    ``pa_output``, so the row stays on the pending list with these two attempts.
 
 Low-power settling at ss_hot
     The first shortened sequence strobed 375 ns after each trial code (4 cycles a bit and 8 of Settle, 35 cycles

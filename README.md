@@ -4,7 +4,8 @@ padriver-biascal is a 2.44 GHz linear class-AB power amplifier on SKY130 for the
 sensor node. It delivers its output into 50 ohm from a 3.0 to 3.6 V PA rail, and its quiescent current trims itself at
 power-up. A successive-approximation search in SystemVerilog sets a 6-bit PMOS current-steering DAC until a 1:8
 replica of the output stage draws its target current, judged by a StrongARM comparator. The output device shares the
-replica's gate voltage, so it then draws eight times that current.
+replica's gate voltage, so it then draws eight times that current. A sleep input turns the bias off, with every bias
+node clamped, and a low-power input halves the output stage's quiescent current to 8 mA for low output powers.
 
 The output stage is a thin-oxide nfet_01v8 under a thick-oxide nfet_g5v0d10v5 cascode. The cascode gate is held low
 enough that the thin device stays within its rating while the cascode drain swings well beyond the 1.8 V rating.
@@ -22,85 +23,150 @@ rf_in --+--Cin--+--[ pa_driver ]--Cs--Rs--+-- g_out --[ pa_output: thin + cascod
                         ^ code[5:0]                         [ comparator on vpa ]-- ref --Rref-- vpa
                         |                                     | cmp, valid   ^
                    [ pa_cal logic ] <-------------------------+      [ bias_ref ] <-- iref
-                     clk  rst_n  en  -> done
+                     clk  rst_n  en  pd  lp  -> done                       ^ pd  lp
 ```
 
 ## Results
 
-Every block but the bias references (`bias_ref`) is drawn, one klayout.db script a cell in `layout/`, and the
-amplifier's testbenches simulate each drawn cell from its extracted layout. `bias_ref` is drawn with its mode switches
-in the next step, and until then it is simulated from its schematic with junction areas and estimated wiring. The
-coils are bench-level models of parts outside the drawn cells (`circuit/coil.spice`, included by `pa_rf.spice`), and
-the nets between the drawn cells carry estimated wire capacitance in `pa_rf.spice` and `pa_top.spice`, with the
-distance assumed beside each, because the assembly is not drawn yet.
+Every block is drawn, one klayout.db script a cell in `layout/`, and the amplifier's testbenches simulate each drawn
+cell from its extracted layout. The coils are bench-level models of parts outside the drawn cells
+(`circuit/coil.spice`, included by `pa_rf.spice`), and the nets between the drawn cells carry estimated wire
+capacitance in `pa_rf.spice` and `pa_top.spice`, with the distance assumed beside each, because the assembly is not
+drawn yet.
 
-signoff labels a row "met on the schematic" whenever any block of its testbench is still a schematic. `bias_ref` sits
-in every testbench of the RF path and the calibration loop (`ac`, `power`, `cal`, `cal_fast`, `cal_early`, `system`,
-`trim` and `model`), so those rows still read "met on the schematic" although every other block in them is extracted.
-The rows that signoff reports on extracted layouts alone are the `comparator_offset` row of `signoff/pa.toml` (the
-comparator alone, "configured" in its report) and the row of each drawn cell's own configuration ("layout"). The
-logic and flow rows simulate no analog block.
+With `bias_ref` drawn, every row of `signoff/pa.toml` that simulates an analog block reads "met" on extracted layouts
+in the report, and no testbench takes a schematic of a listed cell. The logic and flow rows simulate no analog block.
+The `comparator_offset` rows instantiate the comparator alone and take its extraction too, and each drawn cell's own
+configuration judges its row on its layout.
 
 Every figure below was made by `signoff run signoff/pa.toml`, started by `bash .ci/run` (which runs `make check`) on
-2026-12-21 in a fresh clone of the project at commit 30c24c2. The later commits change documents and
-move two shapes into the shared primitives, and every cell draws identically after them. Rows marked
-with samples ran 8 fixed-seed mismatch samples at each of the five corners (40 runs). Stretch rows gate nothing.
+2026-12-21 in a fresh clone of the project at commit 7d10d22 (the `modes` run of the datasheet). Rows marked with
+samples ran 8 fixed-seed mismatch samples at each of the five corners (40 runs). Stretch rows gate nothing.
 
 | Row | Limit | tt | Worst (corner) | Status | Bench |
 |---|---|---|---|---|---|
-| Output P1dB | at least 13 dBm | 16.24 dBm | 14.38 dBm (ff_cold), 14.69 dBm at ss_hot | met | power |
-| Small-signal gain at 2.44 GHz | at least 14 dB | 19.12 dB | 16.93 dB (ss_hot) | met | ac |
-| PAE at P1dB, both rails | at least 20% | 36.7% | 28.3% (ff_hot) | met | power |
-| PAE at P1dB, typical (stretch) | at least 30% | 36.7% | | met | power |
-| Stability factor K, 0.1 to 10 GHz | above 1 | 30.8 | 12.5 (ff_cold) | met | ac |
-| Stability determinant, 0.1 to 10 GHz | below 1 | 0.836 | 0.843 (ss_cold) | met | ac |
-| Iq after calibration, with samples | within 10% | -3.4 to +0.3% | -4.5% (ff_cold, sample 8) | met | cal |
-| Iq at the reset code 32 (stretch, no limit) | printed | | -1.8 to +17.8% over the 40 runs | printed | cal |
-| Calibration time from `en` | at most 64 cycles | 58.8 cycles | 58.8 cycles (every corner) | met | cal |
-| Quiescent power, all rails | at most 100 mW | 62.9 mW | tt only | met | system |
-| Whole circuit gain after its own calibration, typical | at least 14 dB | 19.48 dB | tt only | met | system |
-| Whole circuit gain after its own calibration | at least 14 dB | 19.48 dB | 17.23 dB (ss_hot) | met | system |
-| Envelope model P1dB less the transistors' P1dB | within 1 dB | -0.007 dB | -0.20 dB (ff_hot) | met | model |
-| Two-tone IM3 at 6 dB back-off, model (stretch) | at most -25 dBc | -43.1 dBc | -34.6 dBc (ss_hot) | met | model |
+| Output P1dB | at least 13 dBm | 16.22 dBm | 14.42 dBm (ff_cold), 14.68 dBm at ss_hot | met | power |
+| Small-signal gain at 2.44 GHz | at least 14 dB | 19.15 dB | 16.87 dB (ss_hot) | met | ac |
+| PAE at P1dB, both rails | at least 20% | 36.6% | 28.2% (ff_hot) | met | power |
+| PAE at P1dB, typical (stretch) | at least 30% | 36.6% | | met | power |
+| Stability factor K, 0.1 to 10 GHz | above 1 | 30.7 | 12.6 (ff_cold) | met | ac |
+| Stability determinant, 0.1 to 10 GHz | below 1 | 0.836 | 0.842 (ss_cold) | met | ac |
+| Iq after calibration, with samples | within 10% | -4.0 to +0.9% | -4.0% (tt, sample 8) | met | cal |
+| Iq at the reset code 32 (stretch, no limit) | printed | | -1.3 to +18.7% over the 40 runs | printed | cal |
+| Calibration time from `en` | at most 64 cycles | 38.8 cycles | 38.8 cycles (every corner) | met | cal |
+| Quiescent power, all rails | at most 100 mW | 63.4 mW | tt only | met | system |
+| Whole circuit gain after its own calibration, typical | at least 14 dB | 19.51 dB | tt only | met | system |
+| Whole circuit gain after its own calibration | at least 14 dB | 19.51 dB | 17.18 dB (ss_hot) | met | system |
+| Envelope model P1dB less the transistors' P1dB | within 1 dB | +0.001 dB | -0.19 dB (ff_hot) | met | model |
+| Two-tone IM3 at 6 dB back-off, model (stretch) | at most -25 dBc | -43.0 dBc | -34.4 dBc (ss_hot) | met | model |
 | Logic testbench failures | 0 | 0 | once | met | logic |
-| Logic testbench cases, every target code | at least 64 | 98 | once | met | logic |
+| Logic testbench cases, every target code | at least 64 | 171 | once | met | logic |
 | Unknown output bits after reset, Icarus | 0 | 0 | once | met | logic |
-| Worst setup slack of the routed logic, 5% derate | at least 0 ns | 59.49 ns | ss, -40 C | met | flow |
-| Worst hold slack of the routed logic, 5% derate | at least 0 ns | 0.191 ns | ff, -40 C | met | flow |
+| Worst setup slack of the routed logic, 5% derate | at least 0 ns | 58.36 ns | ss, -40 C | met | flow |
+| Worst hold slack of the routed logic, 5% derate | at least 0 ns | 0.190 ns | ff, -40 C | met | flow |
 | Routed design-rule and antenna violations | 0 | 0 | once | met | flow |
 
-The project adds its own rows, all met in the same run. The stress rows take the worst value over every drive level
-of the power sweep, up to 3 dB beyond P1dB.
+The project adds its own rows, all met in the same run but one, which is on the pending list. The stress rows take
+the worst value over every drive level of the power sweep, up to 3 dB beyond P1dB.
 
 | Row | Limit | tt | Worst (corner) | Bench |
 |---|---|---|---|---|
-| Thin-oxide \|Vgs\| | at most 1.98 V | 1.51 V | 1.55 V (ss_cold) | power |
+| Thin-oxide \|Vgs\| | at most 1.98 V | 1.51 V | 1.72 V (ss_cold) | power |
 | Thin-oxide \|Vgd\| | at most 1.98 V | 1.62 V | 1.76 V (ff_hot) | power |
-| Output input device Vds | at most 1.98 V | 1.12 V | 1.16 V (ff_cold) | power |
-| Cascode Vds | at most 10.5 V | 5.21 V | 5.46 V (ff_cold) | power |
+| Output input device Vds | at most 1.98 V | 1.11 V | 1.15 V (ff_cold) | power |
+| Cascode Vds | at most 10.5 V | 5.21 V | 5.47 V (ff_cold) | power |
 | Cascode \|Vgd\| | at most 5.5 V | 4.28 V | 4.63 V (ff_hot) | power |
-| Iq after calibration with 100 ns supply ramps and `en` as the supplies reach range | within 10% | -0.86% | -0.86% (tt) | cal_fast |
+| Iq after calibration with 100 ns supply ramps and `en` as the supplies reach range | within 10% | -0.04% | -1.20% (ss_hot) | cal_fast |
 | `done` before vpa is in range, with `en` raised before the vpa ramp | 0 | 0 | tt only | cal_early |
-| Logic's code less the code of a static search on the same devices, with samples | within one step | -1 to +1 | -1 and +1 | cal |
-| Iq after the static trim search, mean and 3 sigma of 30 samples | within 7.5% | | -5.13 to +4.72% (ss_cold), -4.66 to +3.78% (ff_hot) | trim |
-| Comparator offset, mean and 3 sigma of 30 samples, share of the 0.4 V sense drop | within 1.125% | -0.79 to +0.65% | -0.68 to +0.60% at ss_cold | comparator_offset |
-| Envelope model output P1dB | at least 13 dBm | 16.23 dBm | 14.33 dBm (ff_cold) | model |
+| Calibration time from `en`, within the modes' budget | at most 40 cycles | 38.8 cycles | 38.8 cycles (every corner) | cal |
+| Logic's code less the code of a static search on the same devices, with samples | within one step | 0 to +1 | -1 and +1 | cal |
+| Iq after the static trim search, mean and 3 sigma of 30 samples | within 7.5% | | -5.69 to +4.73% (ss_cold), -4.30 to +3.64% (ff_hot) | trim |
+| Comparator offset, mean and 3 sigma of 30 samples, share of the 0.4 V sense drop | within 1.125% | -0.79 to +0.64% | -0.68 to +0.60% at ss_cold | comparator_offset |
+| Sense node settled within 0.5 mV after a 16-code step | at most 250 ns | 91.5 ns | 119.9 ns (ss_hot) | dac_settle |
+| Leakage of the routed logic at the tt library | at most 0.2 uA | 0.0006 uA | once | flow |
+| Envelope model output P1dB | at least 13 dBm | 16.22 dBm | 14.39 dBm (ff_cold) | model |
 | Envelope model gain less the transistors' gain, largest at the fine levels | within 0.3 dB | -0.079 dB | -0.079 dB (tt) | model |
-| Envelope model AM-PM less the transistors' AM-PM, largest at the fine levels | within 3 degrees | +0.39 deg | +0.67 deg (ss_cold) | model |
+| Envelope model AM-PM less the transistors' AM-PM, largest at the fine levels | within 3 degrees | +0.40 deg | +0.77 deg (ss_cold) | model |
 | Input reflection \|S11\| at 2.44 GHz (stretch) | at most -10 dB | -17.6 dB | -14.7 dB (ss_hot) | ac |
 | Frequency of the gain's peak (stretch) | 2.2 to 2.7 GHz | 2.575 GHz | 2.53 (ss_cold) to 2.665 GHz (ff_hot) | ac |
 
-The comparator offset row tightened from 2.25% to 1.125% of the sense drop (4.5 mV), the budget of a low-power mode
-that halves the drop (review item E4).
+The rows of the sleep and low-power modes follow under Modes.
 
 The driver's drain amplitude and peak Vds are printed by `power` without a row, because its drain is fed from vdd
 through a coil and no Vds limit can hold on it at ff (review item D1). Over the sweep up to 3 dB beyond P1dB, the
-amplitude is 0.13 V (ff_cold) to 0.25 V (ff_hot), and the peak Vds is 1.79 V (ss_cold) to 2.16 V (ff_hot). The trimmed
-code of the RF testbenches is 22 at tt, 29 at ss_cold, 23 at ss_hot, 27 at ff_cold and 17 at ff_hot. \|S22\| at 2.44
+amplitude is 0.14 V (ff_cold) to 0.28 V (ss_cold), and the peak Vds is 1.80 V (ss_hot) to 2.16 V (ff_hot). The trimmed
+code of the RF testbenches is 23 at tt, 29 at ss_cold, 23 at ss_hot, 27 at ff_cold and 18 at ff_hot. \|S22\| at 2.44
 GHz is -3.1 to -5.1 dB, which no row holds.
 
-The run ends SIGNOFF PASS on all seven configurations. The pending list holds one item, the datasheet, whose runs have
-not been repeated on the drawn circuit.
+`signoff run` ends SIGNOFF OPEN on `signoff/pa.toml`, because the low-power static trim (`lp_iq_trim`) misses its
+budget and stands on the pending list, and SIGNOFF PASS on the seven cell configurations. The pending list also
+holds the datasheet, whose electrical tables and curves have not been repeated on the drawn circuit.
+
+### Modes
+
+`pd` and `lp` join `pa_top` on the vdd domain. The bias switches in `bias_ref` follow them directly, and the logic
+takes both through synchronisers.
+
+In sleep (`pd` high) the reference mirror, the DAC units, the driver's bias with its feeds and the cascode-gate
+divider are off. Clamps pull `vbias`, `ibd` and `vcas` (through a thick-oxide device) to vss and `vbp` to vdd (review
+item E2), and `iref` is grounded, so the pin's current flows to vss. The divider is opened from vpa by a thick pfet
+behind a level shifter, and the feeds' drains are cut by switches in series. The `sleep` testbench calibrates,
+raises `pd` and holds `clk` low for 10.5 us (review item E1), then lowers `pd` and lets the clock run again.
+
+| Row | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| Supply current of vdd and vpa, 10 us after `pd` rises | at most 0.8 uA at tt, 20 uA at every corner | 0.006 uA | 1.36 uA (ff_hot) |
+| Time until `vbias`, `ibd`, `vcas` and `vbp` are within 20 mV of their rails | at most 1 us | 0.27 us | 0.43 us (ss_hot), 0.37 us at ss_cold |
+| Thin-oxide \|Vgd\| of the output and replica devices, Vds of the reference copy, in sleep | at most 1.98 V | 0.56 V | 0.60 V (ss_cold) |
+| Cascode \|Vgd\| in sleep, vpa present | at most 5.5 V | 3.3 V | 3.6 V (ff) |
+| Cascode Vds in sleep | at most 10.5 V | 3.30 V | 3.73 V (ff_cold) |
+| Output-stage Iq 5 us after `pd` falls, against its value before sleep | within 2% | 0.000% | -0.0001% (ff_hot) |
+
+The Iq is back within 2% of its value 0.77 (ff_hot) to 1.80 us (ss_cold) after `pd` falls. The logic's leakage at
+the tt library is 0.0006 uA (`flow`), so the sum at tt is 0.007 uA against the 1 uA budget.
+
+In the low-power mode (`lp` high) `bias_ref` halves the reference copy into Rref and takes the DAC unit current to
+0.4 of its full value, so the output stage trims to 8 mA at codes of 17 (ff_hot) to 36 (ss_cold). Halving the unit
+current put the codes at the bottom of the DAC, as the design notes show. Seventeen more driver-bias cells raise the
+driver's share of the mirror to about 40 uA in this mode, which holds the gain with the output stage at half its
+current.
+
+| Row | Limit | tt | Worst (corner) | Bench |
+|---|---|---|---|---|
+| Output P1dB | at least 11 dBm | 16.44 dBm | 14.79 dBm (ss_hot) | power_lp |
+| Small-signal gain at 2.44 GHz | at least 14 dB | 17.64 dB | 15.77 dB (ss_hot) | ac_lp |
+| Stability factor K, 0.1 to 10 GHz | above 1 | 39.0 | 17.3 (ff_cold) | ac_lp |
+| Stability determinant, 0.1 to 10 GHz | below 1 | 0.843 | 0.848 (ss_cold) | ac_lp |
+| Thin-oxide \|Vgs\| and \|Vgd\| over the sweep | at most 1.98 V | 1.68 and 1.72 V | 1.80 V (ss_cold) and 1.86 V (ff_hot) | power_lp |
+| Output input device Vds, cascode Vds and \|Vgd\| | 1.98, 10.5 and 5.5 V | 1.12, 5.25 and 4.33 V | 1.18 V (ff_cold), 5.92 V (ff_cold), 4.98 V (ff_cold) | power_lp |
+| Iq after calibration, 8 samples at ss_cold and ff_hot | within 10% of 8 mA | | -5.10% (ss_cold, sample 8) to +1.27% | cal_lp |
+| Calibration time from `en` | at most 40 cycles | 38.8 cycles | tt only | cal_lp |
+| Quiescent power, all rails | at most 36 mW | 34.2 mW | tt only | cal_lp |
+| Comparator offset at vpa - 0.2 V, mean and 3 sigma of 30 samples | within 4.5 mV | -4.48 to +3.43 mV | -3.78 to +3.09 mV at ss_cold | comparator_offset_lp |
+| Static trim, mean and 3 sigma of 30 samples | within 7.5% | | **-7.69 to +6.61% (ss_cold), missed**; -5.53 to +4.50% (ff_hot) | trim_lp |
+| Sense node settled within 0.25 mV after a 16-code step | at most 250 ns | 148.6 ns | 196.9 ns (ss_hot) | dac_settle_lp |
+
+`power` and `power_lp` print the PAE at 10 dBm output, where the low-power mode saves 3.3 to 4.8 points: 13.7%
+against 17.5% at tt, and 12.4% against 15.7% at ff_hot, the least of each mode.
+
+The static trim in the low-power mode misses its 7.5% budget at ss_cold by 0.19 points. Each sample's low-power error
+is 1.33 times its full-bias error (correlation 0.97), so the replica pair at half its current density sets the
+spread, and only a larger replica in `pa_output` would reduce it. The design notes record the two attempts. The
+comparator offset at the low-power common mode meets its 4.5 mV with 0.02 mV to spare at tt, which leaves no margin
+for a change of the comparator.
+
+No strobe comes while the bias moves (review item E5). After `pd` falls or `lp` changes the logic waits 40 cycles
+(5 us) before its first strobe. Two `cal` testbenches at ss_cold cover the cases of the review.
+
+| Case | Iq after calibration | Code less that of a static search | Cycles from `en` |
+|---|---|---|---|
+| power-up with `pd` high and the clock stopped, then `pd` low, the clock and `en` together (`cal_wake`) | -0.22% | 0 | 72.0 |
+| full bias, then `lp` and `en` 10 ns apart (`cal_lp_change`) | -1.84% of 8 mA | 0 | 73.7 |
+
+The calibration keeps its sequence with 6 cycles of Settle and 5 a bit, 39 cycles from `en` in both modes. The
+strobe comes 500 ns after each trial code, at least twice the settling of the sense node after a 16-code step,
+the largest of a bit decision, which `dac_settle` and `dac_settle_lp` hold to 250 ns at every corner. The first
+shortened sequence, 4 cycles a bit, left the low-power mode 196.5 ns of its 187.5 ns at ss_hot.
 
 ### Response centred and input matched
 
@@ -115,7 +181,7 @@ choice.
 The driver's bias then left only 0.07 dB of P1dB over its limit at the crossing of a fast, cold part with vdd high and
 vpa low, because its always-on feed followed vdd and not temperature. The feed now comes from a thick pfet on vpa and
 a near-threshold thick pfet on vdd that conducts only when hot, with one more mirror cell, and the bias at tt stays
-about 36 uA. The lowest P1dB at the crossings rose to 14.02 dBm, and the thin-oxide \|Vgd\| at ff_hot fell from 1.82
+about 36 uA. The lowest P1dB at the crossings rose to 14.02 dBm (the crossings run under Crossings), and the thin-oxide \|Vgd\| at ff_hot fell from 1.82
 to 1.76 V. The gain at ss_hot is 16.9 dB, against 17.2 dB before the fourth step.
 
 ### Envelope model
@@ -134,35 +200,43 @@ the model at a total input of -8.86 dBm, and it has not been repeated on the dra
 
 | Corner | Transistors' P1dB | Model P1dB | Difference | Gain error | AM-PM error | IM3, model |
 |---|---|---|---|---|---|---|
-| tt | 16.23 dBm | 16.23 dBm | -0.007 dB | -0.079 dB | +0.39 deg | -43.1 dBc |
-| ss_cold | 16.17 dBm | 16.09 dBm | -0.08 dB | -0.064 dB | +0.67 deg | -40.1 dBc |
-| ss_hot | 14.70 dBm | 14.61 dBm | -0.09 dB | -0.066 dB | +0.15 deg | -34.6 dBc |
-| ff_cold | 14.38 dBm | 14.33 dBm | -0.05 dB | -0.039 dB | -0.18 deg | -35.9 dBc |
-| ff_hot | 14.78 dBm | 14.58 dBm | -0.20 dB | -0.061 dB | +0.05 deg | -37.9 dBc |
+| tt | 16.22 dBm | 16.22 dBm | +0.001 dB | -0.079 dB | +0.40 deg | -43.0 dBc |
+| ss_cold | 16.69 dBm | 16.67 dBm | -0.02 dB | -0.075 dB | +0.77 deg | -37.0 dBc |
+| ss_hot | 14.69 dBm | 14.59 dBm | -0.09 dB | -0.066 dB | +0.15 deg | -34.4 dBc |
+| ff_cold | 14.42 dBm | 14.39 dBm | -0.03 dB | -0.039 dB | -0.18 deg | -35.9 dBc |
+| ff_hot | 14.76 dBm | 14.57 dBm | -0.19 dB | -0.061 dB | +0.05 deg | -38.0 dBc |
 
 ### Calibration logic
 
 `rtl/pa_cal_tb.sv` is a self-checking testbench around a behavioural model of the loop. The replica current follows
 the code through a DAC with gain and offset errors and a 100 ns settling time, the comparator has an offset and
-answers 10 ns after its clock, and `valid` follows a rail flag. Its 98 cases cover every target code (swept
+answers 10 ns after its clock, and `valid` follows a rail flag. Its 171 cases cover every target code (swept
 alternately from the bottom and the top of the range, so every other search starts above its result), offsets of both
 signs, `en` raised before the rail, re-enables after `done` with a lower target (review item R7), `en` falling and
-reset asserted during a search, and an invalid strobe at each bit (review item R6). Each case checks the final code
-within one step of the ideal, `done`, the cycle count and the comparator clock pulses against a cycle model of the
-sequence. `rtl/pa_cal_reset_tb.sv` starts with every input unknown and samples the outputs 97 times through reset,
-idle, a search and a second reset.
+reset asserted during a search, and an invalid strobe at each bit (review item R6). The modes add `pd` raised in
+every state of the search with the clock stopped at the same instant and with it left running, `en` while `pd` is
+high, `lp` changed before, during and after a search and within a sleep, `pd` and `rst_n` together, power-up with `pd`
+high, and `en` raised within the wake wait. Each case checks the final code within one step of the ideal, `done`, the
+cycle count and the comparator clock pulses against a cycle model of the sequence, and a monitor fails any strobe
+within 5 us of `pd` falling or `lp` changing. `rtl/pa_cal_reset_tb.sv` starts with every input unknown and samples
+the outputs 493 times through reset at each of the four combinations of `pd` and `lp`, idle, a search and a second
+reset.
+
+`pd` resets the sequence asynchronously through a two-flop synchroniser, since the clock may stop with it, and its
+release is synchronised. The code and `done` are reset by `rst_n` alone, so they are kept through a sleep. The level
+of `en` from before a sleep is kept, so only an `en` that rose during the sleep starts a search on wake.
 
 The stock OpenROAD flow (`flow/`) places and routes the logic on sky130_fd_sc_hd in a 70 by 70 um die with the slow
 and fast libraries as its corners. `flow/run.py` then times the routed database with each of the ss and ff libraries
-at -40 and 100 C loaded alone and a 5% derate. The logic has 162 cells in 1547 um2 (110 cells before the hold repair)
-and draws 13.1 uW at 8 MHz in the flow's power report at the tt library, with OpenSTA's default input activity. It
-draws no supply current in ngspice, so this is added to the quiescent power of the `system` run, and the total stays
-62.9 mW.
+at -40 and 100 C loaded alone and a 5% derate. The logic has 234 cells in 2352 um2 and draws 18.6 uW at 8 MHz in the
+flow's power report at the tt library, with OpenSTA's default input activity, of which 0.0011 uW (0.0006 uA) is
+leakage. It draws no supply current in ngspice, so this is added to the quiescent power of the `system` run, and the
+total stays 63.4 mW.
 
 ### Planted faults
 
 Each fault is a patch that `signoff run` applies to a copy of the project, and each must turn a passing row into a
-failing one. All four were caught in the run above.
+failing one. All five were caught in the run above.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -170,6 +244,7 @@ failing one. All four were caught in the run above.
 | `output_match_cap` | the series match capacitor typed 14.9 um long in place of 24.9 um (0.76 pF), in the schematic and the layout script alike | `model_p1db_dbm`, at ff_cold |
 | `start_keeps_code` | a new calibration does not load the reset code | `logic_failures` |
 | `replica_finger_drain` | one replica finger pair's drain strapped to the output drain in the layout script | LVS of `pa_output` |
+| `feed_switch_on` | the gate of the vpa feed's series switch tied to vdd instead of `pd_b`, in the schematic and the layout script alike, so the feed drives `ibd` against its clamp in sleep | `sleep_current_tt` (17.6 uA against 0.8 uA at tt) |
 
 Since the driver is simulated from its extraction, a slip in its schematic alone no longer reaches the amplifier's
 testbenches, so `input_dc_path` now runs in the driver's own configuration, where LVS refuses it.
@@ -187,13 +262,15 @@ from `signoff run` of those configurations in the same `make check`.
 | pa_match | 1,619 um2 | 39 fF | series capacitance at 2.44 GHz against a kit MIM of the schematic's size | within 3% | +0.99% | +0.88% | +1.12% |
 | bias_dac | 11,078 um2 | 1,189 fF | code steps of the master current over codes 0 to 63, smallest to largest | above 0, at most 2% | 0.87 to 1.91% | 0.87 to 1.91% | 0.88 to 1.92% |
 | sense_pair | 17,614 um2 | 1,242 fF | Rref/Rsense against 100, mean and 3 sigma of 30 samples | within 1% | -0.86 to +0.72% | -0.87 to +0.73% | -0.85 to +0.72% |
-| comparator | 7,489 um2 | 612 fF | offset without mismatch, from the layout's asymmetry | within 1 mV | -0.03 mV | -0.03 mV | -0.16 mV |
+| comparator | 7,489 um2 | 612 fF | offset without mismatch, from the layout's asymmetry | within 1 mV | -0.06 mV | -0.06 mV | -0.19 mV |
+| bias_ref | 29,644 um2 | 2,417 fF | reference copy into Rref against `iref`, the worse of the full copy and the low-power half copy | within 1% | -0.17% | -0.09% | -0.26% |
 
 The wiring column is Magic's capacitance of the cell's nets, which includes the plate-to-plate overlap that it reports
-over the MIMs of `sense_pair`. The `pa_output` and `bias_dac` rows are the same, to every printed digit, as before the
+over the MIMs of `sense_pair` and `bias_ref`. The comparator's offset is now found by eight strobes over 32 mV, a
+bracket of 125 uV, where ten strobes over 64 mV gave -0.03, -0.03 and -0.16 mV. The `pa_output` and `bias_dac` rows are the same, to every printed digit, as before the
 layout script was split by cell, and their drawings are identical shape for shape.
 
-![The six drawn cells](doc/drawn_cells.png)
+![The seven drawn cells](doc/drawn_cells.png)
 
 The figure is drawn by `scripts/plots.py cells` from the GDS of the same run.
 
@@ -223,14 +300,25 @@ The figure is drawn by `scripts/plots.py cells` from the GDS of the same run.
   thin clock buffer, output drivers and rail-check divider sit outside the thick-oxide marker in a ring of their own.
   Every gate is contacted at both ends. Where two nets must cross the mirror axis, one crosses on first metal and
   the other on third.
+- `bias_ref`: the 140 by 140 um MIM from vpa to the divider roofs every device, which wire in li, met1 and met2
+  under it. From the bottom up lie the nfet mirror row of nine 4/8 cells in the order copy_unit, master, copy_ref,
+  copy_unit, copy_unit, copy_unit, copy_ref, master, copy_unit with a dummy at each end, so the three groups share
+  the row's centre; the thin inverters and clamps, an nfet row and a pfet row in a vdd-ringed well; the 54 pfet 5/2
+  units in a 3 by 18 array inside a ring of dummies in one n-well, the 12 unit diodes and 18 low-power diodes
+  sharing the array's centre and the odd 7 and 17 driver-bias cells 214 and 88 nm off it; and the thick-oxide area
+  in hvi with its own vss ring, holding both level shifters, the reference cascode and its two switches, the divider
+  diodes and switch, the vpa feed and its switch, the vcas clamp and the warm feed. The tracks run right, out from
+  under the MIM, to one met3 spine per shared net, and the divider's res_high_po units and the 50 by 50 um MIM to vss
+  sit beyond them. In the low-power mode only one reference cell conducts, three pitches (27 um) off the row's centre,
+  which the simulation, with no gradient, cannot judge.
 
 The comparator's input pair grew to five times its area (80 by 2 um in eight fingers a side) and its latch pair to 2 um
 length for the 4.5 mV offset budget. The larger gate charge kicked the 20 kohm `ref` node by 38 mV at each strobe, so its gates are now sampled
 onto 1 pF hold capacitors by thick pfet switches that open before the tail turns on and close after the core has
 reset. The design notes give the attempts.
 
-The amplifier's testbenches simulate Magic's extraction of each cell. For `pa_driver`, `pa_output`, `bias_dac` and
-`comparator` the parallel fingers of every transistor are merged into one multi-finger device and the shorted dummies
+The amplifier's testbenches simulate Magic's extraction of each cell. For `pa_driver`, `pa_output`, `bias_dac`,
+`comparator` and `bias_ref` the parallel fingers of every transistor are merged into one multi-finger device and the shorted dummies
 dropped (`scripts/merge_fingers.py`). The capacitors and resistors stay as extracted, and signoff checks that the
 merged netlist matches the schematic and keeps Magic's capacitance.
 
@@ -283,6 +371,8 @@ Anything not met or not built is listed with its reason in `signoff/pending`, wh
 | clk | input | vdd | calibration clock, 8 MHz |
 | rst_n | input | vdd | asynchronous reset, active low; code 32, `done` low |
 | en | input | vdd | a rising edge starts a calibration |
+| pd | input | vdd | sleep while high: bias off and clamped, code and `done` kept; `clk` must be stopped |
+| lp | input | vdd | low-power bias while high: the output stage trims to 8 mA; a change lowers `done` |
 | iref | input | analog | reference current, 20 uA into the pin |
 | done | output | vdd | high once the calibration has finished, code held |
 | vdd | supply | | driver, bias and logic rail, 1.62 to 1.98 V |
@@ -295,16 +385,21 @@ The driver, the bias DAC and the logic run from vdd, and the output stage, the r
 sense resistors run from vpa. The reference current must come from a source whose leakage across the pin is at most
 0.1% of 20 uA, for example 100 Mohm in parallel with 1 pF.
 
-`en` must rise after vdd and vpa are both within their ranges. The calibration then takes 59 clock cycles.
+`en` must rise after vdd and vpa are both within their ranges, and no sooner than 5 us after `pd` falls or `lp`
+changes. The calibration then takes 39 clock cycles in either mode.
 
 | Step | Cycles | Action |
 |---|---|---|
 | Reset | | code 32, `done` low, comparator not clocked |
 | Synchronise | 2 | `en` passes two flip-flops |
 | Start | 1 | code 32, `done` low |
-| Settle | 8 | the bias network starts up with the comparator idle |
-| Bit k, k = 5 down to 0 | 8 each | trial bit set, 6 cycles to settle, one strobe cycle; the bit is kept when the comparator reports the replica below target |
-| Done | 1 | `done` high, code held, comparator clock stopped until the next rising `en` or reset |
+| Settle | 6 | the bias network starts up with the comparator idle; Settle lasts to the end of any wake wait |
+| Bit k, k = 5 down to 0 | 5 each | trial bit set, the comparator strobed 4 cycles (500 ns) later, the decision on the fifth cycle; the bit is kept when the comparator reports the replica below target, and `done` rises with the decision on bit 0 |
+| Wake wait | 40 | after `pd` falls or `lp` changes, from the synchronised edge; no strobe before it ends |
+
+`clk` must be stopped while `pd` is high, and may stop in the same instant as `pd` rises, since `pd` stops a search
+at once. `rst_n` should be held low for at least three `clk` cycles with `lp` driven, so that the logic knows the mode
+without counting it as a change.
 
 A strobe whose comparator outputs do not differ (`valid` low) restarts the search from Start with `done` low. With
 `en` raised before the vpa ramp, `done` stayed low until vpa was in range in the `cal_early` run at tt, and the search
@@ -331,13 +426,14 @@ that every failing item is on the pending list, `signoff/pending`, and the desig
 | `make check` | builds the logic, the DAC netlist, the layout and its merged extraction, runs the unit tests, prints the pending list, then runs `signoff run` on `signoff/pa.toml` and on each drawn cell's configuration |
 | `make layout` | draws every drawn cell into `build/gds/` and writes the gate resistances of `pa_output` and `pa_driver` |
 | `make extracted` | extracts every drawn cell with Magic and merges the fingers of those that have them into `build/merged/` |
+| `make redraw-CELL` | draws, extracts and merges one cell again, as the planted fault `feed_switch_on` does for `bias_ref` |
 | `make test` | runs the unit tests of the layout scripts and the Python tools |
 | `make crossings` | runs the block testbenches at the crossings of the specification's ranges and writes `doc/crossings.csv` (outside the sign-off run) |
 | `make gate-resistance` | runs `ac` at ff_cold on the extracted cells with the gate resistances of `pa_output` and `pa_driver` added (outside the sign-off run) |
 | `make logic` | runs the logic's self-checking testbench and reset test in Icarus |
 | `make flow` | runs the OpenROAD flow on the logic and prints its slack, violations and power |
 | `make two-tone` | runs a transistor two-tone at tt beside the model's and writes `doc/two_tone.csv` (outside the sign-off run) |
-| `make datasheet` | runs `ac`, `cal` and `power` (swept 8 dB past its sign-off range) at every corner and `model` at tt, and draws the datasheet's figures and the drawn cells into `doc/` (outside the sign-off run) |
+| `make datasheet` | runs `ac`, `cal`, `power` and `power_lp` (both swept 8 dB past their sign-off range) at every corner and `model` at tt, and draws the datasheet's figures and the drawn cells into `doc/` (outside the sign-off run) |
 
 `bash .ci/run` installs the packages that these use and runs `make check`.
 
