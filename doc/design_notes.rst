@@ -311,8 +311,12 @@ Reference copy short at ss_cold
     The trim row then read -7.69% at ss_cold (mean -0.54%, spread 2.38%) in the ``modes`` run, whose merged
     ``bias_ref`` netlist draws its mismatch afresh. Each sample's low-power error is 1.33 times its full-bias error
     with a correlation of 0.97 at ss_cold (1.21 and 0.96 at ff_hot), so the replica pair at half its current density
-    sets the spread, and the mean is the search's half step. Neither reaches 7.5% without a larger replica in
-    ``pa_output``, so the row stays on the pending list with these two attempts.
+    sets the spread, and the mean is the search's half step. A third attempt centred that half step: two 5.73 by
+    1.94 um units in series with Rref raise it by about 0.45%, tried in simulation with the schematic of
+    ``sense_pair`` and every other cell extracted (``trim`` and ``trim_lp`` with 30 samples). The mean rose to
+    -0.20%, but the spread alone (2.47%) takes 7.4 of the 7.5%, and the row read -7.61 to +7.22% at ss_cold. The
+    resistor was not kept. Only a larger replica in ``pa_output`` would narrow the spread, so the row stays printed as
+    unmet on the pending list, its best figure -7.52% from the first attempt.
 
 Low-power settling at ss_hot
     The first shortened sequence strobed 375 ns after each trial code (4 cycles a bit and 8 of Settle, 35 cycles

@@ -211,7 +211,8 @@ Review of the remaining cells and the modes
        1.125% of the 0.4 V drop (4.5 mV). The offset at the low-power common mode and the low-power trim rows come
        with the low-power mode.
      - ``comparator_offset`` and ``lp_comparator_offset`` (30 samples at tt and ss_cold, comparator extracted),
-       ``lp_iq_trim`` (30 samples at ss_cold and ff_hot) and ``lp_iq_cal`` (8 samples at ss_cold and ff_hot)
+       ``lp_iq_trim`` (30 samples at ss_cold and ff_hot, missed at ss_cold and on the pending list) and
+       ``lp_iq_cal`` (8 samples at ss_cold and ff_hot)
    * - E5
      - With ``pd`` falling and ``en`` rising together, or ``lp`` changed during a search, the first strobes come
        while the bias still settles, and the code ends up to 20% high with ``done`` high.

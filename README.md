@@ -40,8 +40,10 @@ The `comparator_offset` rows instantiate the comparator alone and take its extra
 configuration judges its row on its layout.
 
 Every figure below was made by `signoff run signoff/pa.toml`, started by `bash .ci/run` (which runs `make check`) on
-2026-12-21 in a fresh clone of the project at commit 7d10d22 (the `modes` run of the datasheet). Rows marked with
-samples ran 8 fixed-seed mismatch samples at each of the five corners (40 runs). Stretch rows gate nothing.
+2026-12-21 in a fresh clone of the project at commit 01254de (the `modes` run of the datasheet). The later
+commits change documents, the pending list and a row's record of its attempts, and draw the figures from this run.
+Rows marked with samples ran 8 fixed-seed mismatch samples at each of the five corners (40 runs). Stretch rows gate
+nothing.
 
 | Row | Limit | tt | Worst (corner) | Status | Bench |
 |---|---|---|---|---|---|
@@ -151,7 +153,8 @@ against 17.5% at tt, and 12.4% against 15.7% at ff_hot, the least of each mode.
 
 The static trim in the low-power mode misses its 7.5% budget at ss_cold by 0.19 points. Each sample's low-power error
 is 1.33 times its full-bias error (correlation 0.97), so the replica pair at half its current density sets the
-spread, and only a larger replica in `pa_output` would reduce it. The design notes record the two attempts. The
+spread, and only a larger replica in `pa_output` would reduce it. The row records three attempts (`out_of_reach`),
+which the design notes describe, and it stays printed as unmet on the pending list, its best figure -7.52%. The
 comparator offset at the low-power common mode meets its 4.5 mV with 0.02 mV to spare at tt, which leaves no margin
 for a change of the comparator.
 
@@ -342,23 +345,25 @@ Capacitance-only extraction leaves the poly gate resistance out. Each layout scr
 resistance to `build/gds/CELL_gate_resistance.txt`, and `make gate-resistance` runs `ac` at ff_cold on the
 extracted cells with the resistances of `pa_output` and the driver (0.251 ohm) in series at their gates.
 
-On 2026-12-21, on the circuit of this release, it gave K min 6.85 and a gain of 23.63 dB at ff_cold, against 12.50
-and 23.54 dB without the resistances, so the amplifier stays stable with the gate resistance included. Before the
-retune, with the driver drawn, the same run gave K min 1.25.
+On 2026-12-21, on the circuit before the modes were added, with `bias_ref` still a schematic, it gave K min 6.85
+and a gain of 23.63 dB at ff_cold, against 12.50 and 23.54 dB without the resistances, so the amplifier stays stable
+with the gate resistance included. Before the retune, with the driver drawn, the same run gave K min 1.25. It has not
+been repeated with `bias_ref` drawn.
 
 ### Crossings
 
 `make crossings` runs `ac`, `power`, `trim`, `cal_fast` and `comparator_offset` once at each of the 28 crossings of the
 specification's ranges that the five corners leave out, with every drawn cell extracted, and writes
 `doc/crossings.csv`. The crossings take ss and ff, -40 and 105 C, passives low or high, and vdd and vpa each at its own
-end, since the two supplies are independent. In its run on 2026-12-21, on the circuit of this release, all 140 runs
-met their rows. The closest figures were a P1dB of 14.02 dBm (ff, 105 C, vdd high, vpa low, passives low), so every
+end, since the two supplies are independent. In its run on 2026-12-21, on the circuit before the modes were added,
+with `bias_ref` still a schematic, all 140 runs met their rows. The closest figures were a P1dB of 14.02 dBm (ff, 105 C, vdd high, vpa low, passives low), so every
 crossing keeps at least 1 dB over the 13 dBm limit, a thin-oxide \|Vgd\| of 1.86 V (ss, 105 C, vdd high, vpa low,
 passives high), a gain of 15.72 dB (ff, 105 C, both supplies low, passives low), a PAE of 27.4% and K of 12.6. \|S11\|
 stayed at -14.7 dB or better and the gain peak within 2.485 to 2.665 GHz.
 
 The first run with independent supplies, before the driver's bias was fed from vpa, met every row too, but its lowest
-P1dB was 13.07 dBm at ff, -40 C, vdd high, vpa low and passives low, which the design notes follow.
+P1dB was 13.07 dBm at ff, -40 C, vdd high, vpa low and passives low, which the design notes follow. The crossings have not been run on the
+circuit with the modes, and they cover neither mode's own testbenches.
 
 Anything not met or not built is listed with its reason in `signoff/pending`, which `make check` prints.
 
@@ -439,33 +444,38 @@ that every failing item is on the pending list, `signoff/pending`, and the desig
 
 ## CPU time
 
-Each figure is the user CPU time of one simulation at tt with every drawn cell extracted, measured on 2026-12-21 by
-running the deck that `signoff run` wrote for it in `make check` at commit ecf7cc0 once more with ngspice. That commit
-has every cell drawn and the retune, but not the last changes of the driver's bias feed and the comparator's input
-pair. `trim` has no run at tt, so its figure is one ss_cold sample, and `comparator_offset` is one tt sample. The rows
-of the new drawn cells were timed in runs of their own configurations while they were designed. The `model`, `logic`
-and `flow` figures were measured on 2026-12-21 before the remaining cells were drawn and have not been measured again.
+Each figure is the user CPU time of one simulation with every drawn cell extracted, measured on 2026-12-21 by running
+the deck that `signoff run` wrote for it in the run named under Results once more with ngspice, one at a time. The
+runs are at tt, but `cal_wake` and `cal_lp_change` run only at ss_cold, `trim` and `trim_lp` have no run at tt, so
+their figures are one ss_cold sample, and `comparator_offset` and `comparator_offset_lp` are one tt sample. The
+`model`, `logic` and `flow` figures were measured before the remaining cells were drawn and have not been measured
+again, and the cells' own rows were timed in runs of their own configurations while they were designed.
 
-The whole `bash .ci/run` named under Results, with `make check`, took 20.2 minutes on 8 cores and 58 CPU-minutes,
-apt and pip included. The earlier `make check` at commit ecf7cc0 took 25.5 minutes and 72 CPU-minutes while other runs
-shared the machine. `signoff run signoff/pa.toml` takes about 16 minutes of it (the rows about 12 and the two planted
-faults about 4), and the six cell configurations about 6 minutes, most of it the extraction and LVS of `pa_output`.
+The whole `bash .ci/run` named under Results, with `make check`, took 25.8 minutes on 8 cores and 91.4 CPU-minutes,
+apt and pip included. `signoff run signoff/pa.toml` takes about 16 minutes of it (the rows about 11 and the three
+planted faults about 4), and the seven cell configurations about 7 minutes, most of it the extraction and LVS of
+`pa_output`. The testbenches of the RF path and the loop take about 1.5 times their CPU time of the previous release,
+most of it from the extracted `bias_ref` (148 extracted devices, merged into 39, against about 30 in its schematic
+before the modes), which doubled them before its fingers were merged.
 
 | Bench | Runs in a whole run | CPU per run | Target per run |
 |---|---|---|---|
-| ac | 5 | 1.7 s | 15 s |
-| power | 5 | 19.9 s | 60 s |
-| cal | 45 (5 nominal, 40 with samples) | 16.8 s | 45 s |
-| cal_fast | 5 | 14.6 s | |
-| cal_early | 1 | 17.2 s | |
-| system | 5 | 25.6 s | 120 s |
-| trim | 60 with samples | 1.8 s | 10 s |
-| comparator_offset | 60 with samples | 9.6 s | 30 s |
+| ac, ac_lp | 5 each | 1.6 s, 1.0 s | 15 s |
+| power, power_lp | 5 each | 30.7 s, 28.5 s | 60 s |
+| cal | 45 (5 nominal, 40 with samples) | 26.4 s | 45 s |
+| cal_lp | 17 (tt, 16 with samples at ss_cold and ff_hot) | 22.0 s | 45 s |
+| cal_fast | 5 | 18.1 s | |
+| cal_early, cal_wake, cal_lp_change | 1 each | 27.1 s, 32.6 s, 29.8 s | |
+| system | 5 | 32.5 s | 120 s |
+| sleep | 5, and 1 more for the fault `feed_switch_on` | 34.6 s | |
+| dac_settle, dac_settle_lp | 5 each | 3.3 s, 2.4 s | |
+| trim, trim_lp | 60 each with samples | 1.7 s, 1.3 s | 10 s |
+| comparator_offset, comparator_offset_lp | 60 each with samples | 8.5 s, 8.3 s | 30 s |
 | model | 5, and 5 more for the fault `output_match_cap` | 31 s (before the drawing) | 90 s |
 | logic | 1, and 1 more for the fault `start_keeps_code` | 2.7 s (before the drawing) | 30 s |
 | flow | 1 | 223 s (before the drawing) | 300 s |
 | driver_idle, match_cap, sense_ratio | 3 each on their own cells (sense_ratio 90 with samples) | 2.6 s, 0.5 s, 0.4 s | 30 s |
-| comparator's own offset | 3 on its own cell | 10.8 s | 30 s |
+| comparator's own offset, ref_copy | 3 each on their own cells | 10.8 s, under 1 s | 30 s |
 | mirror, dac_step | 3 each on their own cells | under 5 s | |
 
 ## Layout of the project
