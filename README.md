@@ -153,8 +153,8 @@ against 17.5% at tt, and 12.4% against 15.7% at ff_hot, the least of each mode.
 
 The static trim in the low-power mode misses its 7.5% budget at ss_cold by 0.19 points. Each sample's low-power error
 is 1.33 times its full-bias error (correlation 0.97), so the replica pair at half its current density sets the
-spread, and only a larger replica in `pa_output` would reduce it. The row records three attempts (`out_of_reach`),
-which the design notes describe, and it stays printed as unmet on the pending list, its best figure -7.52%. The
+spread, and only a larger replica in `pa_output` would reduce it. The design notes record three attempts, and the row
+stays printed as unmet on the pending list, its best figure -7.52%. The
 comparator offset at the low-power common mode meets its 4.5 mV with 0.02 mV to spare at tt, which leaves no margin
 for a change of the comparator.
 
@@ -452,7 +452,8 @@ their figures are one ss_cold sample, and `comparator_offset` and `comparator_of
 again, and the cells' own rows were timed in runs of their own configurations while they were designed.
 
 The whole `bash .ci/run` named under Results, with `make check`, took 25.8 minutes on 8 cores and 91.4 CPU-minutes,
-apt and pip included. `signoff run signoff/pa.toml` takes about 16 minutes of it (the rows about 11 and the three
+apt and pip included. A run of the next commit, which changes no testbench, took 29.3 minutes and 106 CPU-minutes,
+so the machine's load moves these figures by some 15%, and the 100 CPU-minute budget is not met with margin. `signoff run signoff/pa.toml` takes about 16 minutes of it (the rows about 11 and the three
 planted faults about 4), and the seven cell configurations about 7 minutes, most of it the extraction and LVS of
 `pa_output`. The testbenches of the RF path and the loop take about 1.5 times their CPU time of the previous release,
 most of it from the extracted `bias_ref` (148 extracted devices, merged into 39, against about 30 in its schematic
