@@ -41,7 +41,7 @@ configuration judges its row on its layout.
 
 Every figure below was made by `signoff run signoff/pa.toml`, started by `bash .ci/run` (which runs `make check`) on
 2026-12-21 in a fresh clone of the project at commit 01254de (the `modes` run of the datasheet). The later
-commits change documents, the pending list and a row's record of its attempts, and draw the figures from this run.
+commits change documents and the pending list, and draw the figures from this run.
 Rows marked with samples ran 8 fixed-seed mismatch samples at each of the five corners (40 runs). Stretch rows gate
 nothing.
 
