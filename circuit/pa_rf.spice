@@ -4,8 +4,11 @@
 
 * rf path
 xdrv rf_in d_drv g_out ibd vdd vss pa_driver
-xout g_out vbias vcas d_out sense vss pa_output
+xout g_out vbias vcas d_stack sense vss pa_output
 xmatch d_out rf_out vss pa_match
+
+* 0 V at the output stack's drain pin, so a bench can read its current
+vdrain d_out d_stack 0
 
 * coils
 * input match: shunts the driver's capacitive input at rf_in, ahead of its 10 pF series capacitor
