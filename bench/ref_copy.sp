@@ -27,10 +27,10 @@ xref9 ref_tap9 ref_end 0 sky130_fd_pr__res_high_po w=2 l=11.1
 vref_probe ref_end ref 0
 
 * the other outputs loaded as in the amplifier: the driver's 9-finger bias diode on ibd, the output cascode
-* gates' 20 pF on vcas, and the replica's diode fed by the dac's current on vbias; vbp stays the diode node
+* gates' 10 pF on vcas, and the replica's diode fed by the dac's current on vbias; vbp stays the diode node
 xibd_load ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=27 l=0.3 nf=9
 + ad=4.35 as=4.35 pd=32.9 ps=32.9
-xvcas_load vcas 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xvcas_load vcas 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 ivbias 0 vbias 300u
 xvbias_load vbias vbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -217,10 +217,10 @@ xdivider_upper divider divider stack_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l
 + ad=11.6 as=11.6 pd=40.58 ps=40.58
 xdivider_lower stack_mid stack_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=1
 + ad=11.6 as=11.6 pd=40.58 ps=40.58
-* with the 21 pF of the output cascode gates, these split a fast vpa ramp near the final vcas
+* with the 11 pF of the output cascode gates, these split a fast vpa ramp near the final vcas
 xdecouple_top vpa divider sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 xdecouple_bottom divider vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 1k damps the cascode gate and costs 20 ns against its 21 pF
+* 1k damps the cascode gate and costs 11 ns against its 11 pF
 xgate_feed divider vcas vss sky130_fd_pr__res_high_po w=1 l=1.91
 
 * sleep clamps

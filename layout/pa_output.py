@@ -57,7 +57,7 @@ class Plan:
     dummies: int = 2                         # at each end of the thin row
     stopper_units: int = 40
     stopper_l: int = 685
-    vcas_cap: tuple = (100000, 100000)
+    vcas_cap: tuple = (70700, 70700)         # 10 pF, a partial bypass of the cascode gate
     grep_cap: tuple = (140000, 140000)
     drain_pitch: int = 1700                  # drain stacks along a cascode finger
     drain_licons: int = 2                    # licons under each drain stack
