@@ -28,7 +28,8 @@ set start = "$&start"
 set stop = "$&stop"
 
 * compression search into 50 ohm, as in power_sweep.inc, with 2 dB steps and 0.5 dB past a 0.5 dB drop
-* the gain at -30 dBm is the reference, and the steps go on from -16 dBm on the same grid, where no corner has dropped 0.5 dB
+* the gain at -30 dBm is the reference, and the steps go on from -16 dBm on the same grid,
+* where no corner has dropped 0.5 dB yet
 set pin = -30
 set step = 2
 set found = 0

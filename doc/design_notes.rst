@@ -19,8 +19,9 @@ P1dB short with a class-A driver
 
 Negative drain resistance from the cascode gate
     A cascode gate fed through about 20 ohm gave the output drain a negative resistance near 3 GHz, and K fell to
-    -1.5. A 20 pF MIM now bypasses ``vcas`` inside ``pa_output``. A remaining dip of K to 0.2 at ff_cold went away
-    with a gate stopper of about 3 ohm on the output device.
+    -1.5. A 20 pF MIM then bypassed ``vcas`` inside ``pa_output``, cut to 10 pF later for the 3:1 load (see
+    Ruggedness). A remaining dip of K to 0.2 at ff_cold went away with a gate stopper of about 3 ohm on the output
+    device.
 
 Driver mirror at minimum length
     At L 0.15 the driver ran 2.5 times its intended current at ff_cold (13 mA), because its drain sits near vdd while
@@ -163,6 +164,43 @@ Wide thick-oxide device without a model bin
     equal instances (m=2). The sign-off runs use ngspice's hsa compatibility mode, and trim codes from plain scratch
     decks differed from them by up to 16 steps at ff_hot, so every figure in the README comes from the sign-off
     command.
+
+Ruggedness
+~~~~~~~~~~
+
+Load for the 3:1 mismatch
+    The ``vswr`` bench drives the amplifier at its own 50 ohm input P1dB and presents \|Gamma\| of 0.5 at eight
+    phases through a lossless 50 ohm line into 150 ohm, the line's delay setting the phase. A resistor with a series
+    coil or capacitor would give the same load at 2.44 GHz but another \|Gamma\| at each harmonic, 0.73 at the
+    second harmonic with the coil of the 90 degree load and 0.34 with the capacitor of the 270 degree one. The line
+    keeps 0.5 at every frequency, as a mismatched antenna behind its feed does. Each phase runs 10 cycles before its
+    4 measured cycles. At tt with the 20 pF gate bypass, 6, 10 and 30 cycles gave a cascode \|Vgd\| of 5.413, 5.394
+    and 5.385 V and a thin \|Vgs\| of 1.313, 1.301 and 1.300 V. With the 10 pF bypass at ff_hot they gave
+    5.307, 5.292 and 5.285 V and 1.154, 1.154 and 1.152 V, so 10 cycles are kept.
+
+Cascode Vgd into the 3:1 load, four attempts
+    With the 20 pF bypass on ``vcas``, the cascode \|Vgd\| into the 3:1 load reached 5.589 V at ff_cold and 5.610 V
+    at ff_hot, both at 315 degrees, against 5.5 V, and 5.394 V at tt at 0 degrees. The drain peaked at 7.48 V at
+    ff_hot, where ``vcas`` sits at 1.72 V. The thin device's Vds stayed at 1.19 V or less. Each attempt ran ``vswr``
+    (and ``ac`` where noted) through ``signoff sim --schematic`` on a copy of the project whose cells are the merged
+    extractions, with the change made in the extracted netlist. P1dB is the bench's own input P1dB plus its gain at
+    -30 dBm, less 1 dB.
+
+    1. Divider diodes of 5 um in place of 40 um raised ``vcas`` by 0.35 V at ff_cold and 0.50 V at ff_hot. The
+       cascode \|Vgd\| fell to 4.873 and 5.040 V, but with the thin devices at a higher Vds the trim code fell
+       from 27 to 8 at ff_cold and from 18 to 0 at ff_hot, the end of the DAC's range. P1dB fell to 13.41 dBm at
+       ff_cold.
+    2. A 3.2 pF MIM from ``d_out`` to ``vcas`` beside the 20 pF bypass loaded the drain, and the gain at ff_cold
+       fell to 11.6 dB.
+    3. A 5 pF bypass (K 5.78 at ff_cold) gave 4.900 and 4.854 V at ff_cold and ff_hot, but P1dB fell to 12.72 dBm
+       at ff_cold. A 7 pF bypass gave 5.119 V and 13.24 dBm at ff_cold. The gate follows the drain down as well as
+       up, so at the current peak it also lowers the thin device's Vds, and each picofarad taken off costs P1dB.
+    4. A 10 pF bypass, 70.7 um square, was kept. ``vcas`` follows a larger part of the drain swing, and the cascode
+       \|Vgd\| is at most 5.292 V (ff_hot) over the corners, 5.120 V at tt. The price is P1dB, 13.70 dBm at ff_cold
+       against 14.42 dBm, and PAE, 25.2% at ff_hot against 28.2%. K at ff_cold fell from 12.58 to 8.32, and with the
+       gate resistances from 6.91 to 5.91. These figures come from ``signoff sim`` of ``ac``, ``ac_lp``, ``power``,
+       ``power_lp`` and ``vswr`` at the five corners on the redrawn cells, and from ``make gate-resistance``, whose
+       steps were repeated on a copy of the project with the former extraction for the figure before.
 
 Comparator
 ----------
