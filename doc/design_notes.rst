@@ -202,6 +202,15 @@ Cascode Vgd into the 3:1 load, four attempts
        ``power_lp`` and ``vswr`` at the five corners on the redrawn cells, and from ``make gate-resistance``, whose
        steps were repeated on a copy of the project with the former extraction for the figure before.
 
+Crossings with vdd low and vpa high
+    No row holds the 3:1 load outside the five corners, but ``vswr`` at three of the crossings that ``make
+    crossings`` runs (``signoff sim --schematic`` on the merged extractions) found the cascode \|Vgd\| far over 5.5 V
+    where vdd is low and vpa high at ff. With the 10 pF bypass it was 6.465 V at -40 C with passives high and 6.084 V
+    with passives low, and 5.413 V at 105 C with passives high, against 6.664, 6.383 and 5.674 V with the 20 pF
+    bypass. There the input P1dB lies 6.8 dB higher than at ff_cold, so the stage is driven harder into the mismatch
+    (17.25 dBm out at 0 degrees). The same runs of ``power`` gave a lowest P1dB of 13.45 dBm (ff, 105 C, vdd high,
+    vpa low, passives low), against 14.01 dBm before.
+
 Comparator
 ----------
 
