@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/pa.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl netlist layout extracted test logic flow system crossings gate-resistance two-tone datasheet check clean
+.PHONY: all rtl netlist layout extracted test logic flow system crossings gate-resistance two-tone predistortion datasheet check clean
 
 all: rtl netlist layout extracted
 
@@ -78,6 +78,15 @@ two-tone: extracted
 	rm -rf build/two_tone
 	$(SIGNOFF) sim model/two_tone.toml two_tone --corner tt --out build/two_tone
 	cp build/two_tone/spec/two_tone/tt/two_tone_record.csv doc/two_tone.csv
+
+# predistortion tables of tt and ss_cold, each from the sweep of its own predistortion run, outside the sign-off run.
+# the tables are made whatever the run's row says, and a run that left no sweep stops the loop.
+predistortion: rtl netlist extracted
+	rm -rf build/predistortion
+	-$(SIGNOFF) sim $(CONFIG) predistortion --corner tt,ss_cold -j 2 --out build/predistortion/runs
+	for corner in tt ss_cold; do \
+		$(PYTHON_EXE) model/predistortion.py build/predistortion/runs/spec/predistortion/$$corner/sweep.csv \
+			build/predistortion/$$corner.txt --corner $$corner || exit 1; done
 
 # the datasheet's runs at every corner with the core extracted, outside the sign-off run, then its figures in doc/.
 # power sweeps 8 dB past its sign-off range in both modes to find the input at which a stress row first breaks.

@@ -234,9 +234,9 @@ class Bench:
             raise ModelError(f"ngspice exited {done.returncode} on {deck_path}; see {log_path}")
         return log_path
 
-    def coarse(self):
+    def coarse(self, beyond_db=COARSE_BEYOND_DB):
         deck = COARSE.format(fixture=self.fixture, source=SINGLE_TONE, measure=self.measure, first=FIRST_LEVEL_DBM,
-                             most=MOST_COARSE_LEVELS, beyond=COARSE_BEYOND_DB, step=COARSE_STEP_DB)
+                             most=MOST_COARSE_LEVELS, beyond=beyond_db, step=COARSE_STEP_DB)
         return read_run(self.simulate("coarse", deck))
 
     def fine(self, name, levels):
@@ -299,17 +299,20 @@ def compare(model, fine, small_signal):
     return rows, gain_errors, phase_errors
 
 
+def write_table(path, coarse):
+    """The model's table of the coarse levels, with AM-PM against the small-signal phase, read back from its file."""
+    write_csv(path, envelope.TABLE_COLUMNS,
+              [[f"{tone.pin_dbm:g}", f"{tone.pout_dbm:.4f}", f"{tone.gain_db:.4f}",
+                f"{wrap(tone.phase_deg - coarse[0].phase_deg):.4f}"] for tone in coarse])
+    return envelope.Table.from_csv(path)
+
+
 def sweep(bench, folder):
     """Coarse table, model, fine levels and two-tone: the figures, and the files of the datasheet."""
     code, coarse = bench.coarse()
     small_signal = coarse[0]
 
-    # table, with AM-PM against the small-signal phase
-    table_path = folder / "sweep.csv"
-    write_csv(table_path, envelope.TABLE_COLUMNS,
-              [[f"{tone.pin_dbm:g}", f"{tone.pout_dbm:.4f}", f"{tone.gain_db:.4f}",
-                f"{wrap(tone.phase_deg - small_signal.phase_deg):.4f}"] for tone in coarse])
-    model = envelope.Envelope(envelope.Table.from_csv(table_path))
+    model = envelope.Envelope(write_table(folder / "sweep.csv", coarse))
     model_input_p1db = model.input_p1db_dbm()
 
     # fine levels around the model's P1dB, widened on the side where the transistors' P1dB lies outside them

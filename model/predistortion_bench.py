@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""The predistortion bench: the corner's table from its own transistor sweep, and a transistor two-tone with and without it."""
+
+import csv
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import bench as model_bench
+import envelope
+import predistortion
+from envelope import ModelError
+
+# two tones of equal power whose total average input lies this far below the model's input P1dB
+BACK_OFF_DB = 3.0
+
+# the sweep ends further beyond its 1 dB compression than the model bench's, so that the saturating drive leaves
+# headroom over the linear target at the two-tone's peak, which reaches the input P1dB
+BEYOND_DB = 4.0
+
+SETTLE = model_bench.TWO_TONE_SETTLE
+STEP = model_bench.TWO_TONE_PERIOD / model_bench.TWO_TONE_POINTS
+CARRIER_HZ = sum(model_bench.TWO_TONE_HZ) / 2
+HALF_SPACING_HZ = (model_bench.TWO_TONE_HZ[1] - model_bench.TWO_TONE_HZ[0]) / 2
+
+# the drive is read from a file of time and voltage by XSPICE's filesource, interpolated between samples; ngspice
+# lowers the case of file names in model cards, so the file names are lower case
+TWO_TONE = """\
+predistortion bench, transistor two-tone at 2.42 and 2.46 GHz after the bias trim, {name} drive
+{fixture}
+adrive %vd([src 0]) drive
+.model drive filesource (file="{drive}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false
++ amplstep=false)
+rsrc src rf_in 50
+
+.control
+set num_threads=1
+save v(rf_out)
+tran {step:.10g} {stop:.10g} {start:.10g} {step:.10g}
+linearize v(rf_out)
+wrdata {data} v(rf_out)
+.endc
+.end
+"""
+
+
+def two_tone_envelope(total_input_dbm, time):
+    """Complex envelope about 2.44 GHz of two equal tones at 2.42 and 2.46 GHz, in available peak volts."""
+    tone = float(envelope.amplitude_of(total_input_dbm - 10 * math.log10(2)))
+    turn = 2 * np.pi * HALF_SPACING_HZ * time
+    return tone * (np.exp(-1j * turn) + np.exp(1j * turn))
+
+
+def source_voltage(drive, time):
+    """Open-circuit voltage of the 50 ohm source whose available wave has the complex envelope drive."""
+    return 2 * np.real(drive * np.exp(2j * np.pi * CARRIER_HZ * time))
+
+
+def run_two_tone(bench, name, total_input_dbm, lookup=None):
+    """{bin: dBm} of the transistors, driven by the two-tone through the table, or plain without one."""
+    stop = SETTLE + model_bench.TWO_TONE_PERIOD
+    time = STEP * np.arange(round(stop / STEP) + 2)
+    x = two_tone_envelope(total_input_dbm, time)
+    voltage = source_voltage(x if lookup is None else lookup(x), time)
+
+    drive_file, data_file = f"{name}_drive.txt", f"{name}_two_tone.dat"
+    np.savetxt(bench.folder / drive_file, np.column_stack([time, voltage]), fmt="%.9e")
+    deck = TWO_TONE.format(name=name, fixture=bench.fixture, drive=drive_file, data=data_file, step=STEP, stop=stop,
+                           start=SETTLE)
+    log_path = bench.simulate(name, deck)
+    model_bench.read_code(log_path, model_bench.read_log(log_path))
+    return model_bench.two_tone_spectrum(bench.folder / data_file, STEP)
+
+
+def measure(bench, folder, corner):
+    """The figures, the table of the corner and the spectra of both two-tones."""
+    code, coarse = bench.coarse(beyond_db=BEYOND_DB)
+    table = model_bench.write_table(folder / "sweep.csv", coarse)
+    inverse = predistortion.Inverse(table)
+    table_path = folder / "predistortion.txt"
+    predistortion.Lookup.of(inverse, corner).write(table_path, "the sweep.csv of this run")
+    lookup = predistortion.Lookup.read(table_path)
+
+    input_p1db = inverse.model.input_p1db_dbm()
+    total_input = input_p1db - BACK_OFF_DB
+    plain = run_two_tone(bench, "plain", total_input)
+    predistorted = run_two_tone(bench, "predistorted", total_input, lookup)
+
+    with open(folder / "two_tone_spectra.csv", "w", newline="") as handle:
+        handle.write(f"# made by model/predistortion_bench.py at {corner}, {total_input:.3f} dBm total input\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["offset_mhz", "plain_dbm", "predistorted_dbm"])
+        for offset in model_bench.ODD_BINS:
+            writer.writerow([f"{offset * HALF_SPACING_HZ / 1e6:g}", f"{plain[offset]:.3f}", f"{predistorted[offset]:.3f}"])
+
+    plain_im3, predistorted_im3 = model_bench.transistor_im3(plain), model_bench.transistor_im3(predistorted)
+    return {
+        "code": code,
+        "input_p1db_dbm": input_p1db,
+        "total_input_dbm": total_input,
+        "plain_im3_dbc": plain_im3,
+        "predistorted_im3_dbc": predistorted_im3,
+        "im3_improvement_db": plain_im3 - predistorted_im3,
+    }
+
+
+def main():
+    try:
+        folder = Path(model_bench.environment("SIGNOFF_DIR"))
+        corner = model_bench.environment("SIGNOFF_CORNER")
+        header = Path(model_bench.environment("SIGNOFF_HEADER"))
+        netlist = Path(model_bench.environment("SIGNOFF_NETLIST"))
+        for path in (header, netlist):
+            if not path.is_file():
+                raise ModelError(f"{path} is missing")
+        figures = measure(model_bench.Bench(folder, header, netlist, Path.cwd()), folder, corner)
+    except ModelError as error:
+        print(f"predistortion: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
