@@ -32,6 +32,8 @@ class Inverse:
 
     def __init__(self, table):
         self.model = envelope.Envelope(table)
+
+        # a table that never compresses or whose output falls stops
         self.model.input_p1db_dbm()
         self.pin_dbm = table.pin_dbm
         self.pout_dbm = table.pin_dbm + table.gain_db

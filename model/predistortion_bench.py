@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""The predistortion bench: the corner's table from its own transistor sweep, and a transistor two-tone with and without it."""
+"""The predistortion bench: the corner's table from its own sweep, and the transistors' two-tone with and without it."""
 
 import csv
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -26,8 +25,7 @@ STEP = model_bench.TWO_TONE_PERIOD / model_bench.TWO_TONE_POINTS
 CARRIER_HZ = sum(model_bench.TWO_TONE_HZ) / 2
 HALF_SPACING_HZ = (model_bench.TWO_TONE_HZ[1] - model_bench.TWO_TONE_HZ[0]) / 2
 
-# the drive is read from a file of time and voltage by XSPICE's filesource, interpolated between samples; ngspice
-# lowers the case of file names in model cards, so the file names are lower case
+# XSPICE's filesource reads the drive from a file of times and voltages and interpolates between the samples
 TWO_TONE = """\
 predistortion bench, transistor two-tone at 2.42 and 2.46 GHz after the bias trim, {name} drive
 {fixture}
@@ -94,7 +92,8 @@ def measure(bench, folder, corner):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["offset_mhz", "plain_dbm", "predistorted_dbm"])
         for offset in model_bench.ODD_BINS:
-            writer.writerow([f"{offset * HALF_SPACING_HZ / 1e6:g}", f"{plain[offset]:.3f}", f"{predistorted[offset]:.3f}"])
+            writer.writerow([f"{offset * HALF_SPACING_HZ / 1e6:g}", f"{plain[offset]:.3f}",
+                             f"{predistorted[offset]:.3f}"])
 
     plain_im3, predistorted_im3 = model_bench.transistor_im3(plain), model_bench.transistor_im3(predistorted)
     return {
