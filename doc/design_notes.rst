@@ -443,7 +443,8 @@ Reruns without the sign-off start-up file
 
 Settling of the predistorted two-tone
     A settling time of 10 ns in place of 25 ns moved the predistorted IM3 at tt from -26.41 to -24.88 dBc, so the
-    bench keeps the model bench's 25 ns.
+    bench keeps the model bench's 25 ns. One run of the bench's command at tt takes 75 s of user CPU, about 29 s for
+    the sweep and 22 s for each two-tone.
 
 Improvement missed at 40 MHz spacing
     The table makes the transistors' IM3 worse, from -29.56 to -26.41 dBc at tt and from -25.83 to -21.55 dBc at
