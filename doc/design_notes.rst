@@ -431,10 +431,10 @@ and holds entry 63 beyond full scale. ``make predistortion`` writes ``build/pred
 
 Saturating drive at the two-tone's peak
     The peak envelope of the bench's two-tone reaches the input P1dB, whose linear target lies 1 dB above the output
-    P1dB. The model bench's sweep ends 2 dB beyond its 1 dB compression, and the recorded tt table of its tests reaches
-    17.03 dBm against a target of 17.07 dBm at that peak, so the drive would be held at the last level there. The
-    predistortion bench's sweep ends 4 dB beyond, at 4 dBm, where it reaches 17.59 dBm at tt against a target of
-    17.22 dBm.
+    P1dB. The model bench's sweep ends at its first level 2 dB beyond its 1 dB compression, and the recorded tt table
+    of its tests reaches 17.03 dBm against a target of 17.07 dBm at that peak, so the drive would be held at the last
+    level there. The predistortion bench's sweep ends at its first level 4 dB beyond, 4 dBm at tt, where it reaches
+    17.59 dBm against a target of 17.22 dBm.
 
 Reruns without the sign-off start-up file
     The bench's decks rerun by hand with plain ngspice trimmed to code 27 in place of 23 at tt, as the note under
@@ -457,8 +457,10 @@ Improvement missed at 40 MHz spacing
     by 1.5 dB from 2.38 to 2.50 GHz (ac at tt). Taken against its input delayed by 0.77 ns, the delay of the tones'
     phase difference, the plain run's output envelope lies 0.38 to 0.45 dB below its small-signal gain at -2.2 dBm,
     where the sweep gives 0.89 dB, so under the two-tone the transistors compress about half as much as the table says
-    and the table corrects too much. The amplifier's response thus depends on the envelope's frequency, which a table
-    over the input amplitude alone cannot cancel, and the row stands on the pending list.
+    and the table corrects too much. A table over the input amplitude adjusted three times, entry by entry, on the
+    transistors' own predistorted output at tt reaches -32.15, -34.62 and -35.52 dBc, 6.0 dB below the plain IM3, with
+    the upper product still at -24.0 dBm. The amplifier's response thus depends on the envelope's frequency, which a
+    table over the input amplitude alone cannot cancel, and the row stands on the pending list.
 
 Logic and flow
 --------------
