@@ -234,9 +234,9 @@ class Bench:
             raise ModelError(f"ngspice exited {done.returncode} on {deck_path}; see {log_path}")
         return log_path
 
-    def coarse(self, beyond_db=COARSE_BEYOND_DB):
+    def coarse(self, beyond_db=COARSE_BEYOND_DB, step_db=COARSE_STEP_DB):
         deck = COARSE.format(fixture=self.fixture, source=SINGLE_TONE, measure=self.measure, first=FIRST_LEVEL_DBM,
-                             most=MOST_COARSE_LEVELS, beyond=beyond_db, step=COARSE_STEP_DB)
+                             most=MOST_COARSE_LEVELS, beyond=beyond_db, step=step_db)
         return read_run(self.simulate("coarse", deck))
 
     def fine(self, name, levels):

@@ -20,7 +20,8 @@ BACK_OFF_DB = 3.0
 # headroom over the linear target at the two-tone's peak, which reaches the input P1dB
 BEYOND_DB = 4.0
 
-SETTLE = model_bench.TWO_TONE_SETTLE
+# a drive that starts from zero settles the bias network within 10 ns, a third of the model bench's time
+SETTLE = 10e-9
 STEP = model_bench.TWO_TONE_PERIOD / model_bench.TWO_TONE_POINTS
 CARRIER_HZ = sum(model_bench.TWO_TONE_HZ) / 2
 HALF_SPACING_HZ = (model_bench.TWO_TONE_HZ[1] - model_bench.TWO_TONE_HZ[0]) / 2
@@ -46,10 +47,15 @@ wrdata {data} v(rf_out)
 
 
 def two_tone_envelope(total_input_dbm, time):
-    """Complex envelope about 2.44 GHz of two equal tones at 2.42 and 2.46 GHz, in available peak volts."""
+    """Complex envelope about 2.44 GHz of two equal tones at 2.42 and 2.46 GHz, in available peak volts.
+
+    The tones are in opposite phase at zero time, so that the envelope and the drive start from zero: a drive that
+    starts elsewhere puts its first value on the input as a DC level at the operating point, which leaves a charge on
+    the input coupling capacitor that the bias network does not clear within the settling time.
+    """
     tone = float(envelope.amplitude_of(total_input_dbm - 10 * math.log10(2)))
     turn = 2 * np.pi * HALF_SPACING_HZ * time
-    return tone * (np.exp(-1j * turn) + np.exp(1j * turn))
+    return tone * (np.exp(1j * turn) - np.exp(-1j * turn))
 
 
 def source_voltage(drive, time):

@@ -208,8 +208,16 @@ class TwoToneDrive(unittest.TestCase):
         time = bench.STEP * np.arange(1000)
         voltage = bench.source_voltage(bench.two_tone_envelope(-6.0, time), time)
         tone = float(envelope.amplitude_of(-6.0 - 10 * math.log10(2)))
-        expected = 2 * tone * (np.cos(2 * np.pi * 2.42e9 * time) + np.cos(2 * np.pi * 2.46e9 * time))
+        expected = 2 * tone * (np.cos(2 * np.pi * 2.46e9 * time) - np.cos(2 * np.pi * 2.42e9 * time))
         self.assertLess(float(np.max(np.abs(voltage - expected))), 1e-9)
+
+    def test_drive_starts_from_zero(self):
+        time = bench.STEP * np.arange(4)
+        lookup = Composed(rapp).lookup
+        for drive_of in (lambda x: x, lookup):
+            voltage = bench.source_voltage(drive_of(bench.two_tone_envelope(-3.0, time)), time)
+            self.assertEqual(float(voltage[0]), 0.0)
+            self.assertLess(abs(float(voltage[1])), 0.01)
 
     def test_total_average_power(self):
         time = bench.STEP * np.arange(8192)
@@ -283,7 +291,9 @@ class Main(unittest.TestCase):
             deck = (self.folder / f"{name}.sp").read_text()
             self.assertIn("set num_threads=1", deck)
             self.assertIn(f'file="{name}_drive.txt"', deck)
-            self.assertEqual(len(np.loadtxt(self.folder / f"{name}_drive.txt")), 12290)
+            drive = np.loadtxt(self.folder / f"{name}_drive.txt")
+            self.assertGreaterEqual(drive[-1, 0], bench.SETTLE + bench.model_bench.TWO_TONE_PERIOD)
+            self.assertTrue(np.allclose(np.diff(drive[:, 0]), bench.STEP, rtol=1e-6, atol=0))
 
     def test_failed_simulation_prints_no_figure(self):
         def failed(name, deck):
