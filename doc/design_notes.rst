@@ -422,45 +422,45 @@ Size of the planted match fault
 Predistortion
 ~~~~~~~~~~~~~
 
-A table of each corner holds 64 entries over the input amplitude, from zero to the amplitude of the last level of
-the corner's sweep. Each entry holds a drive word, unsigned Q1.15 of that full scale, and a phase word, signed Q0.15
-of pi radians in two's complement, both in hexadecimal. The file's header names the generator, the corner, the input
-step and full scale in volts and dBm, and both formats. A baseband interpolates both words linearly between entries
-and holds entry 63 beyond full scale. ``make predistortion`` writes ``build/predistortion/tt.txt`` and
+A table of each corner holds 64 entries over the input amplitude, from zero to the amplitude of the last level of the
+corner's sweep. Each entry holds a drive word, unsigned Q1.15 of that full scale, and a phase word, signed Q0.15 of pi
+radians in two's complement, both in hexadecimal. The file's header names the generator, the corner, the input step and
+full scale in volts and dBm, and both formats. A baseband interpolates both words linearly between entries and holds
+entry 63 beyond full scale. ``make predistortion`` writes ``build/predistortion/tt.txt`` and
 ``build/predistortion/ss_cold.txt`` from the sweeps of the ``predistortion`` bench at those corners.
 
 Saturating drive at the two-tone's peak
     The peak envelope of the bench's two-tone reaches the input P1dB, whose linear target lies 1 dB above the output
-    P1dB. The model bench's sweep ends at its first level 2 dB beyond its 1 dB compression, and the recorded tt table
-    of its tests reaches 17.03 dBm against a target of 17.07 dBm at that peak, so the drive would be held at the last
-    level there. The predistortion bench's sweep ends at its first level 4 dB beyond, 4 dBm at tt, where it reaches
-    17.59 dBm against a target of 17.22 dBm.
+    P1dB. The model bench's sweep ends at its first level 2 dB beyond its 1 dB compression, and the recorded tt table of
+    its tests reaches 17.03 dBm against a target of 17.07 dBm at that peak, so the drive would be held at the last level
+    there. The predistortion bench's sweep ends at its first level 4 dB beyond, 4 dBm at tt, where it reaches 17.59 dBm
+    against a target of 17.22 dBm.
+
+Drive that started at its peak
+    The first bench started the two-tone with its envelope at the peak, so the drive's first value, 0.51 V, stood on the
+    source as a DC level at the operating point. Its effect outlasted the 25 ns settling time: the plain IM3 at tt read
+    -29.56 dBc against -26.29 dBc with the model bench's sine sources at the same drive, and the table seemed to worsen
+    the IM3, to -26.41 dBc. The same samples written inline as a PWL source gave -29.26 dBc, so the file source was not
+    the cause. The tones now start in opposite phase, so that the envelope and the drive start from zero, and the plain
+    IM3 at tt reads -26.34 dBc.
 
 Reruns without the sign-off start-up file
     The bench's decks rerun by hand with plain ngspice trimmed to code 27 in place of 23 at tt, as the note under
-    Datasheet runs records for the ``power`` deck. Reruns set ``SPICE_USERINIT_DIR`` to the run's ``spice`` folder,
-    and every figure below comes from such runs or from ``signoff sim``.
+    Datasheet runs records for the ``power`` deck. Reruns set ``SPICE_USERINIT_DIR`` to the run's ``spice`` folder, and
+    the figures of these notes come from such runs or from ``signoff sim``.
 
-Settling of the predistorted two-tone
-    A settling time of 10 ns in place of 25 ns moved the predistorted IM3 at tt from -26.41 to -24.88 dBc, so the
-    bench keeps the model bench's 25 ns. One run of the bench's command at tt takes 75 s of user CPU, about 29 s for
-    the sweep and 22 s for each two-tone.
+Settling of the two-tone
+    With the drive starting from zero, settling times of 10, 25 and 75 ns give a plain IM3 of -26.33, -26.34 and -26.32
+    dBc at tt and a predistorted one of -35.83, -35.89 and -35.77 dBc, so the bench settles for 10 ns. An inline PWL of
+    the 12,290 samples took 90 s of CPU for one two-tone, against about 22 s read from a file by XSPICE's filesource.
 
-Improvement missed at 40 MHz spacing
-    The table makes the transistors' IM3 worse, from -29.56 to -26.41 dBc at tt and from -25.83 to -21.55 dBc at
-    ss_cold, while the envelope model driven through the same tt table gives -69.1 dBc. The table itself holds:
-    single-tone levels settled for 100 cycles in place of 10 move the gain by at most 0.022 dB and the AM-PM by 0.09
-    degrees at tt, and the phase correction acts in the right direction: the AM-AM words alone give -25.08 dBc, and the
-    phase words with their sign reversed -23.13 dBc. The predistorted products are asymmetric, the upper rising from
-    -19.81 to -15.23 dBm and the lower falling from -19.39 to -22.90 dBm. With tones 8 MHz apart the same table improves
-    the IM3 at tt by 5.0 dB, from -28.65 to -33.68 dBc. The response from the source to the output device's gate rises
-    by 1.5 dB from 2.38 to 2.50 GHz (ac at tt). Taken against its input delayed by 0.77 ns, the delay of the tones'
-    phase difference, the plain run's output envelope lies 0.38 to 0.45 dB below its small-signal gain at -2.2 dBm,
-    where the sweep gives 0.89 dB, so under the two-tone the transistors compress about half as much as the table says
-    and the table corrects too much. A table over the input amplitude adjusted three times, entry by entry, on the
-    transistors' own predistorted output at tt reaches -32.15, -34.62 and -35.52 dBc, 6.0 dB below the plain IM3, with
-    the upper product still at -24.0 dBm. The amplifier's response thus depends on the envelope's frequency, which a
-    table over the input amplitude alone cannot cancel, and the row stands on the pending list.
+Improvement short of 10 dB
+    The table improves the IM3 at tt by 9.55 dB, from -26.34 to -35.89 dBc, where the envelope model driven through the
+    same table gives -69.1 dBc. A sweep in 1 dB steps in place of 2 dB gives 9.52 dB, so the table's grid does not limit
+    it. A table adjusted twice more, entry by entry, on the transistors' own predistorted output stays at -35.70 and
+    -35.66 dBc, so a table over the input amplitude alone gains little more; the remaining products are taken to come
+    from the amplifier's memory at the envelope frequencies, which such a table cannot cancel. The row stands on the
+    pending list.
 
 Logic and flow
 --------------

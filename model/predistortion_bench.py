@@ -50,8 +50,8 @@ def two_tone_envelope(total_input_dbm, time):
     """Complex envelope about 2.44 GHz of two equal tones at 2.42 and 2.46 GHz, in available peak volts.
 
     The tones are in opposite phase at zero time, so that the envelope and the drive start from zero: a drive that
-    starts elsewhere puts its first value on the input as a DC level at the operating point, which leaves a charge on
-    the input coupling capacitor that the bias network does not clear within the settling time.
+    starts elsewhere puts its first value on the source as a DC level at the operating point, whose effect on the
+    bias outlasts the settling time.
     """
     tone = float(envelope.amplitude_of(total_input_dbm - 10 * math.log10(2)))
     turn = 2 * np.pi * HALF_SPACING_HZ * time
