@@ -451,16 +451,19 @@ Reruns without the sign-off start-up file
 
 Settling of the two-tone
     With the drive starting from zero, settling times of 10, 25 and 75 ns give a plain IM3 of -26.33, -26.34 and -26.32
-    dBc at tt and a predistorted one of -35.83, -35.89 and -35.77 dBc, so the bench settles for 10 ns. An inline PWL of
-    the 12,290 samples took 90 s of CPU for one two-tone, against about 22 s read from a file by XSPICE's filesource.
+    dBc at tt and a predistorted one of -35.83, -35.89 and -35.77 dBc, so the bench settles for 10 ns. One run of the
+    bench's command at tt takes 74 s of user CPU, 33 s for the sweep and 21 and 19 s for the two-tones. An inline PWL of
+    the 12,290 samples of a 75 ns two-tone took 90 s of CPU, against about 22 s read from a file by XSPICE's filesource.
 
 Improvement short of 10 dB
-    The table improves the IM3 at tt by 9.55 dB, from -26.34 to -35.89 dBc, where the envelope model driven through the
-    same table gives -69.1 dBc. A sweep in 1 dB steps in place of 2 dB gives 9.52 dB, so the table's grid does not limit
-    it. A table adjusted twice more, entry by entry, on the transistors' own predistorted output stays at -35.70 and
-    -35.66 dBc, so a table over the input amplitude alone gains little more; the remaining products are taken to come
-    from the amplifier's memory at the envelope frequencies, which such a table cannot cancel. The row stands on the
-    pending list.
+    The table improves the IM3 by 9.50 dB at tt, from -26.33 to -35.83 dBc, and by 4.60 dB at ss_cold, from -22.95 to
+    -27.54 dBc, where the envelope model driven through the same tables gives -69.1 and -64.7 dBc. Sweeps in 1 dB steps
+    in place of 2 dB give 9.52 and 4.70 dB, so the tables' grid does not limit them. Scaling the phase words by 0.5 or
+    1.5 gives -32.84 and -32.33 dBc at tt and -25.85 and -23.60 dBc at ss_cold, and moves the two products in opposite
+    directions, so the phase words as made are the best of the three. A tt table adjusted twice more, entry by entry, on
+    the transistors' own predistorted output stays at -35.70 and -35.66 dBc, so a table over the input amplitude alone
+    gains little more; the remaining products are taken to come from the amplifier's memory at the envelope frequencies,
+    which such a table cannot cancel. The row stands on the pending list.
 
 Logic and flow
 --------------
