@@ -20,7 +20,7 @@ BACK_OFF_DB = 3.0
 # headroom over the linear target at the two-tone's peak, which reaches the input P1dB
 BEYOND_DB = 4.0
 
-# a drive that starts from zero settles the bias network within 10 ns, a third of the model bench's time
+# a drive that starts from zero settles the bias network within 10 ns, against the model bench's 25 ns
 SETTLE = 10e-9
 STEP = model_bench.TWO_TONE_PERIOD / model_bench.TWO_TONE_POINTS
 CARRIER_HZ = sum(model_bench.TWO_TONE_HZ) / 2
@@ -63,8 +63,8 @@ def source_voltage(drive, time):
     return 2 * np.real(drive * np.exp(2j * np.pi * CARRIER_HZ * time))
 
 
-def run_two_tone(bench, name, total_input_dbm, lookup=None):
-    """{bin: dBm} of the transistors, driven by the two-tone through the table, or plain without one."""
+def run_two_tone(bench, name, code, total_input_dbm, lookup=None):
+    """{bin: dBm} of the transistors trimmed to code, driven by the two-tone through the table, or plain without one."""
     stop = SETTLE + model_bench.TWO_TONE_PERIOD
     time = STEP * np.arange(round(stop / STEP) + 2)
     x = two_tone_envelope(total_input_dbm, time)
@@ -75,7 +75,9 @@ def run_two_tone(bench, name, total_input_dbm, lookup=None):
     deck = TWO_TONE.format(name=name, fixture=bench.fixture, drive=drive_file, data=data_file, step=STEP, stop=stop,
                            start=SETTLE)
     log_path = bench.simulate(name, deck)
-    model_bench.read_code(log_path, model_bench.read_log(log_path))
+    found = model_bench.read_code(log_path, model_bench.read_log(log_path))
+    if found != code:
+        raise ModelError(f"the {name} two-tone trimmed to code {found}, the sweep to {code}")
     return model_bench.two_tone_spectrum(bench.folder / data_file, STEP)
 
 
@@ -90,8 +92,8 @@ def measure(bench, folder, corner):
 
     input_p1db = inverse.model.input_p1db_dbm()
     total_input = input_p1db - BACK_OFF_DB
-    plain = run_two_tone(bench, "plain", total_input)
-    predistorted = run_two_tone(bench, "predistorted", total_input, lookup)
+    plain = run_two_tone(bench, "plain", code, total_input)
+    predistorted = run_two_tone(bench, "predistorted", code, total_input, lookup)
 
     with open(folder / "two_tone_spectra.csv", "w", newline="") as handle:
         handle.write(f"# made by model/predistortion_bench.py at {corner}, {total_input:.3f} dBm total input\n")

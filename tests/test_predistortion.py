@@ -305,6 +305,17 @@ class Main(unittest.TestCase):
         self.assertEqual((status, out), (1, ""))
         self.assertIn("ngspice exited 1", err)
 
+    def test_changed_trim_code_prints_no_figure(self):
+        def retrimmed(name, deck):
+            log = self.simulate(name, deck)
+            if name == "plain":
+                log.write_text("code = 21\n")
+            return log
+
+        status, out, err = self.run_main(self.environment, retrimmed)
+        self.assertEqual((status, out), (1, ""))
+        self.assertIn("the plain two-tone trimmed to code 21, the sweep to 22", err)
+
     def test_missing_environment_prints_no_figure(self):
         for name in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             environment = {key: value for key, value in self.environment.items() if key != name}
