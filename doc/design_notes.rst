@@ -466,6 +466,52 @@ Size of the planted match fault
     the model's P1dB by 1.5 to 2.5 dB. It breaks the 13 dBm row at ff_cold only (12.56 dBm), with ss_hot next at
     13.11 dBm.
 
+Predistortion
+~~~~~~~~~~~~~
+
+A table of each corner holds 64 entries over the input amplitude, from zero to the amplitude of the last level of the
+corner's sweep. Each entry holds a drive word, unsigned Q1.15 of that full scale, and a phase word, signed Q0.15 of pi
+radians in two's complement, both in hexadecimal. The file's header names the generator, the corner, the input step and
+full scale in volts and dBm, and both formats. A baseband interpolates both words linearly between entries and holds
+entry 63 beyond full scale. ``make predistortion`` writes ``build/predistortion/tt.txt`` and
+``build/predistortion/ss_cold.txt`` from the sweeps of the ``predistortion`` bench at those corners.
+
+Saturating drive at the two-tone's peak
+    The peak envelope of the bench's two-tone reaches the input P1dB, whose linear target lies 1 dB above the output
+    P1dB. The model bench's sweep ends at its first level 2 dB beyond its 1 dB compression, and the recorded tt table of
+    its tests reaches 17.03 dBm against a target of 17.07 dBm at that peak, so the drive would be held at the last level
+    there. The predistortion bench's sweep ends at its first level 4 dB beyond, 4 dBm at tt, where it reaches 17.59 dBm
+    against a target of 17.22 dBm.
+
+Drive that started at its peak
+    The first bench started the two-tone with its envelope at the peak, so the drive's first value, 0.51 V, stood on the
+    source as a DC level at the operating point. Its effect outlasted the 25 ns settling time: the plain IM3 at tt read
+    -29.56 dBc against -26.29 dBc with the model bench's sine sources at the same drive, and the table seemed to worsen
+    the IM3, to -26.41 dBc. The same samples written inline as a PWL source gave -29.26 dBc, so the file source was not
+    the cause. The tones now start in opposite phase, so that the envelope and the drive start from zero, and the plain
+    IM3 at tt reads -26.34 dBc.
+
+Reruns without the sign-off start-up file
+    The bench's decks rerun by hand with plain ngspice trimmed to code 27 in place of 23 at tt, as the note under
+    Datasheet runs records for the ``power`` deck. Reruns set ``SPICE_USERINIT_DIR`` to the run's ``spice`` folder, and
+    the figures of these notes come from such runs or from ``signoff sim``.
+
+Settling of the two-tone
+    With the drive starting from zero, settling times of 10, 25 and 75 ns give a plain IM3 of -26.33, -26.34 and -26.32
+    dBc at tt and a predistorted one of -35.83, -35.89 and -35.77 dBc, so the bench settles for 10 ns. One run of the
+    bench's command at tt takes 74 s of user CPU, 33 s for the sweep and 21 and 19 s for the two-tones. An inline PWL of
+    the 12,290 samples of a 75 ns two-tone took 90 s of CPU, against about 22 s read from a file by XSPICE's filesource.
+
+Improvement short of 10 dB
+    The table improves the IM3 by 9.50 dB at tt, from -26.33 to -35.83 dBc, and by 4.60 dB at ss_cold, from -22.95 to
+    -27.54 dBc, where the envelope model driven through the same tables gives -69.1 and -64.7 dBc. Sweeps in 1 dB steps
+    in place of 2 dB give 9.52 and 4.70 dB, so the tables' grid does not limit them. Scaling the phase words by 0.5 or
+    1.5 gives -32.84 and -32.33 dBc at tt and -25.85 and -23.60 dBc at ss_cold, and moves the two products in opposite
+    directions, so the phase words as made are the best of the three. A tt table adjusted twice more, entry by entry, on
+    the transistors' own predistorted output stays at -35.70 and -35.66 dBc, so a table over the input amplitude alone
+    gains little more; the remaining products are taken to come from the amplifier's memory at the envelope frequencies,
+    which such a table cannot cancel. The row stands on the pending list.
+
 Logic and flow
 --------------
 
