@@ -96,7 +96,8 @@ datasheet: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) ac cal -j $(DATASHEET_JOBS) --out build/datasheet/ac_cal
 	$(SIGNOFF) sim $(CONFIG) power power_lp --at extend_db=8 -j $(DATASHEET_JOBS) --out build/datasheet/power
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/datasheet/model
-	$(PYTHON_EXE) scripts/plots.py power sparameters iq waveform model modes pa_output bias_dac cells
+	$(SIGNOFF) sim $(CONFIG) predistortion --corner tt,ss_cold -j 2 --out build/datasheet/predistortion
+	$(PYTHON_EXE) scripts/plots.py power sparameters iq waveform model modes predistortion pa_output bias_dac cells
 
 system: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) system --corner tt

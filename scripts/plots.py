@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the datasheet's figures from the runs of make datasheet and writes them into doc/ as PNG files:
 pa_power_sweep.png, pa_sparameters.png, pa_iq_calibration.png, pa_calibration_waveform.png, pa_model.png,
-pa_modes_pae.png, pa_output_layout.png, bias_dac_layout.png and drawn_cells.png. Every input is read and checked
+pa_modes_pae.png, pa_predistortion.png, pa_output_layout.png, bias_dac_layout.png and drawn_cells.png. Every input is read and checked
 before the first figure is drawn."""
 
 import argparse
@@ -27,6 +27,8 @@ POWER_FIGURES = ["code", "p1db_dbm", "pae_pct", "h2_dbc", "h3_dbc", "drv_amp_v",
                  "thin_vgd_max_v", "out_vds_max_v", "cas_vds_max_v", "cas_vgd_max_v"]
 CAL_FIGURES = ["iq_error_pct", "iq_uncal_error_pct", "code", "cycles"]
 MODEL_COLUMNS = {"sweep.csv": 4, "fine.csv": 6, "two_tone.csv": 2}
+SPECTRA_HEADER = ["offset_mhz", "plain_dbm", "predistorted_dbm"]
+PREDISTORTION_CORNERS = ("tt", "ss_cold")
 # name, gds layer, colour, filled; the upper metals and the mim are outlined so the devices stay visible
 LAYOUT_LAYERS = [
     ("nwell", (64, 20), "#d9d9d9", True),
@@ -113,8 +115,8 @@ def read_levels(text, path):
 
 
 def read_table(path, header=None, columns=None, least_rows=2):
-    """Rows of a whitespace or comma separated table whose first line is its header."""
-    lines = [line for line in read_text(path).splitlines() if line.strip()]
+    """Rows of a whitespace or comma separated table whose first line, after any '#' lines, is its header."""
+    lines = [line for line in read_text(path).splitlines() if line.strip() and not line.startswith("#")]
     words = [re.split(r"[,\s]+", line.strip()) for line in lines]
     if header is not None and words[0] != header:
         raise DataError(f"{path}: header {' '.join(words[0])}, expected {' '.join(header)}")
@@ -323,6 +325,22 @@ def load_model(runs, config):
     return data
 
 
+def load_predistortion(runs, config):
+    """Plain and predistorted two-tone spectra of the transistors at the corners of the predistortion row."""
+    folders = run_folders(runs, "predistortion", PREDISTORTION_CORNERS)
+    data = {}
+    for corner in PREDISTORTION_CORNERS:
+        folder = folders[corner, 0]
+        header, table = read_table(folder / "two_tone_spectra.csv", header=SPECTRA_HEADER, least_rows=4)
+        if not numpy.all(numpy.diff(table[:, 0]) > 0):
+            raise DataError(f"{folder / 'two_tone_spectra.csv'}: the offsets do not rise")
+        figures = read_figures(read_text(folder / "command.log"))
+        data[corner] = {"table": table, **{name: need(figures, name, folder / "command.log")
+                                           for name in ("plain_im3_dbc", "predistorted_im3_dbc",
+                                                        "im3_improvement_db", "total_input_dbm")}}
+    return data
+
+
 def load_layout(gds, cell):
     import klayout.db as db
 
@@ -507,6 +525,24 @@ def draw_model(data, path):
     save(fig, path)
 
 
+def draw_predistortion(data, path):
+    fig, panels = figure(1, len(data), sharey=True)
+    for axes, (corner, values) in zip(panels, data.items()):
+        table = values["table"]
+        floor = table[:, 1:].max() - 80
+        axes.vlines(table[:, 0] - 3, floor, numpy.maximum(table[:, 1], floor), color="C0", label="plain")
+        axes.vlines(table[:, 0] + 3, floor, numpy.maximum(table[:, 2], floor), color="C3", label="predistorted")
+        axes.set_ylim(bottom=floor)
+        axes.set_title(f"{corner}, {values['total_input_dbm']:.1f} dBm in: IM3 {values['plain_im3_dbc']:.1f} and "
+                       f"{values['predistorted_im3_dbc']:.1f} dBc", fontsize=8)
+        axes.set_xlabel("offset from 2.44 GHz (MHz)")
+        axes.grid(True, linewidth=0.3)
+    panels[0].set_ylabel("Pout (dBm)")
+    panels[0].legend(fontsize=7)
+    fig.tight_layout()
+    save(fig, path)
+
+
 def draw_cell(axes, data, size=9):
     from matplotlib.collections import PolyCollection
     from matplotlib.patches import Patch
@@ -558,6 +594,8 @@ FIGURES = {
     "waveform": ("pa_calibration_waveform.png", lambda args, config: load_waveform(args.runs, config), draw_waveform),
     "model": ("pa_model.png", lambda args, config: load_model(args.runs, config), draw_model),
     "modes": ("pa_modes_pae.png", lambda args, config: load_modes(args.runs, config), draw_modes),
+    "predistortion": ("pa_predistortion.png", lambda args, config: load_predistortion(args.runs, config),
+                      draw_predistortion),
     "pa_output": ("pa_output_layout.png", lambda args, config: load_layout(args.gds, "pa_output"), draw_layout),
     "bias_dac": ("bias_dac_layout.png", lambda args, config: load_layout(args.gds, "bias_dac"), draw_layout),
     "cells": ("drawn_cells.png", lambda args, config: [load_layout(args.gds, cell) for cell in DRAWN_CELLS], draw_cells),
@@ -615,6 +653,11 @@ def summary(name, data):
             for figure_name in ("p1db_dbm", "pae_10dbm_pct"):
                 lines.append(spread(f"{mode} {figure_name}", {corner: corners[corner][figure_name]
                                                                for corner in corners}))
+    elif name == "predistortion":
+        for corner, values in data.items():
+            lines.append(f"{corner}: IM3 {values['plain_im3_dbc']:.4g} dBc plain, {values['predistorted_im3_dbc']:.4g} "
+                         f"dBc predistorted, {values['im3_improvement_db']:.4g} dB better, "
+                         f"{values['total_input_dbm']:.4g} dBm total input")
     elif name == "waveform":
         lines.append(f"done at {data['t_done'] * 1e6:.4g} us, code {data['code_final']:g}")
     return [f"{name}: {line}" for line in lines]

@@ -69,6 +69,7 @@ def build_runs(folder, p1db=None, k_corner=None):
             shutil.copy(CASES / "cal.log", cal / "run.log")
             shutil.copy(CASES / "calibration.txt", cal / "calibration.txt")
     shutil.copytree(CASES / "model", folder / "model" / "spec" / "model" / "tt")
+    shutil.copytree(CASES / "predistortion", spec / "predistortion")
     return folder
 
 
@@ -203,7 +204,7 @@ class Reading(unittest.TestCase):
 
 
 class Figures(unittest.TestCase):
-    FIGURES = ["power", "sparameters", "iq", "waveform", "model", "modes"]
+    FIGURES = ["power", "sparameters", "iq", "waveform", "model", "modes", "predistortion"]
 
     def test_every_figure_from_the_cases(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -216,6 +217,7 @@ class Figures(unittest.TestCase):
             self.assertIn("waveform: done at 18 us, code 23", out)
             self.assertIn("modes: full bias pae_10dbm_pct: 13.72 (tt) to 13.72 (tt), tt 13.72", out)
             self.assertIn("modes: low power p1db_dbm: 16.62 (tt) to 16.62 (tt), tt 16.62", out)
+            self.assertIn("predistortion: ss_cold: IM3 -22.95 dBc plain, -27.54 dBc predistorted, 4.596 dB better", out)
             for name in self.FIGURES:
                 path = doc / plots.FIGURES[name][0]
                 self.assertTrue(path.is_file(), name)
@@ -238,7 +240,10 @@ class Figures(unittest.TestCase):
         for name, said in (("runs/spec/power/ss_hot_extend_db_8.0/run.log", "missing run file .*ss_hot.*run.log"),
                            ("runs/spec/ac/tt/sparameters.txt", "missing run file .*sparameters.txt"),
                            ("runs/spec/cal/tt/calibration.txt", "missing run file .*calibration.txt"),
-                           ("model/spec/model/tt/two_tone.csv", "missing run file .*two_tone.csv")):
+                           ("model/spec/model/tt/two_tone.csv", "missing run file .*two_tone.csv"),
+                           ("runs/spec/predistortion/ss_cold/two_tone_spectra.csv",
+                            "missing run file .*ss_cold.*two_tone_spectra.csv"),
+                           ("runs/spec/predistortion/tt/command.log", "missing run file .*tt.*command.log")):
             with self.subTest(name):
                 self.check_refused(lambda runs: (runs / name).unlink(), said)
 
@@ -266,6 +271,10 @@ class Figures(unittest.TestCase):
             ("runs/spec/cal/ss_hot_sample_1/run.log", "iq_error_pct = 0.234563", "iq_error_pct = inf",
              "not a number"),
             ("model/spec/model/tt/sweep.csv", "-8,11.9,19.9,11.6", "-8,11.9,19.9", "3 values, expected 4"),
+            ("runs/spec/predistortion/tt/two_tone_spectra.csv", "-60,-15.896", "-60,-15.8.96", "not a number"),
+            ("runs/spec/predistortion/tt/two_tone_spectra.csv", "-100,", "-10,", "offsets do not rise"),
+            ("runs/spec/predistortion/ss_cold/command.log", "im3_improvement_db = 4.5960\n", "",
+             "prints no im3_improvement_db"),
         ]
         for name, old, new, said in cases:
             with self.subTest(name=name, said=said):
