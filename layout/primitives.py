@@ -288,7 +288,10 @@ def mim(drawing, x0, y0, width, length, margin=1000):
     drawing.box("capm", x0, y0, x1, y1)
     drawing.box("met3", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
     drawing.box("met4", x0 + 100, y0 + 100, x1 - 100, y1 - 100)
-    cuts(drawing, "via3", x0 + 200, y0 + 200, x1 - 200, y1 - 200, pitch=1000)
+
+    # via3 at a 2 um pitch, a quarter of the full array, which leaves the extraction as it was: Magic took
+    # 167 s over the 25,000 cuts of pa_output's two plates at 1 um, and 9 s at 2 um
+    cuts(drawing, "via3", x0 + 200, y0 + 200, x1 - 200, y1 - 200, pitch=2000)
     return x1, y1
 
 
