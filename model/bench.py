@@ -105,11 +105,18 @@ repeat {most}
   set pin_last = "$pin"
   set gain_last = "$gain_now"
   let pin_next = $pin + {step}
-  set pin = "$&pin_next"
+{jump}  set pin = "$&pin_next"
   destroy all
 end
 .endc
 .end
+"""
+
+# after the small-signal level, the sweep goes on from this level on the same grid, as bench/vswr.sp does
+JUMP = """\
+  if $runs = 1
+    let pin_next = {level}
+  end
 """
 
 FINE = """\
@@ -234,9 +241,11 @@ class Bench:
             raise ModelError(f"ngspice exited {done.returncode} on {deck_path}; see {log_path}")
         return log_path
 
-    def coarse(self, beyond_db=COARSE_BEYOND_DB, step_db=COARSE_STEP_DB):
+    def coarse(self, beyond_db=COARSE_BEYOND_DB, step_db=COARSE_STEP_DB, jump_dbm=None):
+        """Trim code and levels of the coarse sweep; with jump_dbm, the second level is jump_dbm."""
+        jump = "" if jump_dbm is None else JUMP.format(level=jump_dbm)
         deck = COARSE.format(fixture=self.fixture, source=SINGLE_TONE, measure=self.measure, first=FIRST_LEVEL_DBM,
-                             most=MOST_COARSE_LEVELS, beyond=beyond_db, step=step_db)
+                             most=MOST_COARSE_LEVELS, beyond=beyond_db, step=step_db, jump=jump)
         return read_run(self.simulate("coarse", deck))
 
     def fine(self, name, levels):

@@ -20,6 +20,9 @@ BACK_OFF_DB = 3.0
 # headroom over the linear target at the two-tone's peak, which reaches the input P1dB
 BEYOND_DB = 4.0
 
+# the sweep's second level, on its 2 dB grid: the levels skipped below it moved the improvement by under 0.01 dB
+JUMP_DBM = -16.0
+
 # a drive that starts from zero settles the bias network within 10 ns, against the model bench's 25 ns
 SETTLE = 10e-9
 STEP = model_bench.TWO_TONE_PERIOD / model_bench.TWO_TONE_POINTS
@@ -83,7 +86,7 @@ def run_two_tone(bench, name, code, total_input_dbm, lookup=None):
 
 def measure(bench, folder, corner):
     """The figures, the table of the corner and the spectra of both two-tones."""
-    code, coarse = bench.coarse(beyond_db=BEYOND_DB)
+    code, coarse = bench.coarse(beyond_db=BEYOND_DB, jump_dbm=JUMP_DBM)
     table = model_bench.write_table(folder / "sweep.csv", coarse)
     inverse = predistortion.Inverse(table)
     table_path = folder / "predistortion.txt"
