@@ -269,8 +269,8 @@ class Bench:
         return two_tone_spectrum(self.folder / "two_tone.dat", step)
 
 
-def two_tone_spectrum(path, step):
-    """{bin: dBm} of the tones and their third-order products, bins of 1/TWO_TONE_PERIOD counted from the carrier."""
+def read_two_tone(path, step, points):
+    """The first points output voltages of a two-tone run, on a grid of step."""
     path = Path(path)
     if not path.is_file() or not path.read_text().strip():
         raise ModelError(f"two-tone data {path} is missing or empty")
@@ -278,12 +278,16 @@ def two_tone_spectrum(path, step):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ModelError(f"two-tone data {path} is garbled: {error}") from None
-    if data.shape[1] != 2 or len(data) < TWO_TONE_POINTS or not np.all(np.isfinite(data)):
-        raise ModelError(f"two-tone data {path} holds {data.shape} values, not {TWO_TONE_POINTS} times and voltages")
-    if not np.allclose(np.diff(data[:TWO_TONE_POINTS, 0]), step, rtol=1e-3, atol=0):
+    if data.shape[1] != 2 or len(data) < points or not np.all(np.isfinite(data)):
+        raise ModelError(f"two-tone data {path} holds {data.shape} values, not {points} times and voltages")
+    if not np.allclose(np.diff(data[:points, 0]), step, rtol=1e-3, atol=0):
         raise ModelError(f"two-tone data {path} is not on a {step:g} s grid")
+    return data[:points, 1]
 
-    voltage = data[:TWO_TONE_POINTS, 1]
+
+def two_tone_spectrum(path, step):
+    """{bin: dBm} of the tones and their third-order products, bins of 1/TWO_TONE_PERIOD counted from the carrier."""
+    voltage = read_two_tone(path, step, TWO_TONE_POINTS)
     amplitude = 2 * np.abs(np.fft.rfft(voltage)) / TWO_TONE_POINTS
     carrier_bin = round(CARRIER_HZ * TWO_TONE_PERIOD)
     return {offset: float(envelope.power_of(amplitude[carrier_bin + offset])) for offset in ODD_BINS}

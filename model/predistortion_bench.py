@@ -23,15 +23,24 @@ BEYOND_DB = 4.0
 # the sweep's second level, on its 2 dB grid: the levels skipped below it moved the improvement by under 0.01 dB
 JUMP_DBM = -16.0
 
+# tones at 2.435 and 2.445 GHz, 10 MHz apart, twice the channel spacing of the 2 MHz wide 802.15.4 signals of a
+# 2.4 GHz sensor node. At 40 MHz the interstage's gain slope over the products gives the amplifier a memory that a
+# table over the amplitude cannot follow.
+CARRIER_HZ = 2.44e9
+HALF_SPACING_HZ = 5e6
+
+# both drives change sign over half their 200 ns period, and so do the products near the carrier, so one half
+# period gives them all once the spectrum is shifted by half the spacing
+WINDOW = 1 / (2 * HALF_SPACING_HZ)
+STEP = model_bench.TWO_TONE_PERIOD / model_bench.TWO_TONE_POINTS
+POINTS = round(WINDOW / STEP)
+
 # a drive that starts from zero settles the bias network within 10 ns, against the model bench's 25 ns
 SETTLE = 10e-9
-STEP = model_bench.TWO_TONE_PERIOD / model_bench.TWO_TONE_POINTS
-CARRIER_HZ = sum(model_bench.TWO_TONE_HZ) / 2
-HALF_SPACING_HZ = (model_bench.TWO_TONE_HZ[1] - model_bench.TWO_TONE_HZ[0]) / 2
 
 # XSPICE's filesource reads the drive from a file of times and voltages and interpolates between the samples
 TWO_TONE = """\
-predistortion bench, transistor two-tone at 2.42 and 2.46 GHz after the bias trim, {name} drive
+predistortion bench, transistor two-tone at 2.435 and 2.445 GHz after the bias trim, {name} drive
 {fixture}
 adrive %vd([src 0]) drive
 .model drive filesource (file="{drive}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false
@@ -50,7 +59,7 @@ wrdata {data} v(rf_out)
 
 
 def two_tone_envelope(total_input_dbm, time):
-    """Complex envelope about 2.44 GHz of two equal tones at 2.42 and 2.46 GHz, in available peak volts.
+    """Complex envelope about 2.44 GHz of two equal tones at 2.435 and 2.445 GHz, in available peak volts.
 
     The tones are in opposite phase at zero time, so that the envelope and the drive start from zero: a drive that
     starts elsewhere puts its first value on the source as a DC level at the operating point, whose effect on the
@@ -66,22 +75,36 @@ def source_voltage(drive, time):
     return 2 * np.real(drive * np.exp(2j * np.pi * CARRIER_HZ * time))
 
 
+def half_period_spectrum(voltage):
+    """{odd offset in half spacings: dBm} of the components near the carrier over one half period of the drive.
+
+    Shifted down by half the spacing, the components at odd multiples of half the spacing fall on the bins of the
+    half period, and the even ones, the envelope and the second harmonic, fall between bins far from the carrier.
+    """
+    time = STEP * np.arange(len(voltage))
+    shifted = np.fft.fft(voltage * np.exp(-2j * np.pi * HALF_SPACING_HZ * time))
+    amplitude = 2 * np.abs(shifted) / len(voltage)
+    carrier_bin = round(CARRIER_HZ * WINDOW)
+    return {offset: float(envelope.power_of(amplitude[carrier_bin + (offset - 1) // 2]))
+            for offset in model_bench.ODD_BINS}
+
+
 def run_two_tone(bench, name, code, total_input_dbm, lookup=None):
     """{bin: dBm} of the transistors trimmed to code, driven by the two-tone through the table, or plain without one."""
-    stop = SETTLE + model_bench.TWO_TONE_PERIOD
+    stop = SETTLE + WINDOW
     time = STEP * np.arange(round(stop / STEP) + 2)
     x = two_tone_envelope(total_input_dbm, time)
     voltage = source_voltage(x if lookup is None else lookup(x), time)
 
     drive_file, data_file = f"{name}_drive.txt", f"{name}_two_tone.dat"
-    np.savetxt(bench.folder / drive_file, np.column_stack([time, voltage]), fmt="%.9e")
+    np.savetxt(bench.folder / drive_file, np.column_stack([time, voltage]), fmt=("%.12e", "%.9e"))
     deck = TWO_TONE.format(name=name, fixture=bench.fixture, drive=drive_file, data=data_file, step=STEP, stop=stop,
                            start=SETTLE)
     log_path = bench.simulate(name, deck)
     found = model_bench.read_code(log_path, model_bench.read_log(log_path))
     if found != code:
         raise ModelError(f"the {name} two-tone trimmed to code {found}, the sweep to {code}")
-    return model_bench.two_tone_spectrum(bench.folder / data_file, STEP)
+    return half_period_spectrum(model_bench.read_two_tone(bench.folder / data_file, STEP, POINTS))
 
 
 def measure(bench, folder, corner):

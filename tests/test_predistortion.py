@@ -208,7 +208,7 @@ class TwoToneDrive(unittest.TestCase):
         time = bench.STEP * np.arange(1000)
         voltage = bench.source_voltage(bench.two_tone_envelope(-6.0, time), time)
         tone = float(envelope.amplitude_of(-6.0 - 10 * math.log10(2)))
-        expected = 2 * tone * (np.cos(2 * np.pi * 2.46e9 * time) - np.cos(2 * np.pi * 2.42e9 * time))
+        expected = 2 * tone * (np.cos(2 * np.pi * 2.445e9 * time) - np.cos(2 * np.pi * 2.435e9 * time))
         self.assertLess(float(np.max(np.abs(voltage - expected))), 1e-9)
 
     def test_drive_starts_from_zero(self):
@@ -220,7 +220,7 @@ class TwoToneDrive(unittest.TestCase):
             self.assertLess(abs(float(voltage[1])), 0.01)
 
     def test_total_average_power(self):
-        time = bench.STEP * np.arange(8192)
+        time = bench.STEP * np.arange(bench.POINTS)
         x = bench.two_tone_envelope(-5.0, time)
         average_dbm = 10 * math.log10(np.mean(np.abs(x) ** 2) / 2 / envelope.LOAD_OHM) + 30
         self.assertAlmostEqual(average_dbm, -5.0, delta=1e-6)
@@ -232,6 +232,36 @@ class TwoToneDrive(unittest.TestCase):
         wt = 2 * np.pi * bench.CARRIER_HZ * time
         lead = math.degrees(math.atan2(-np.mean(voltage * np.sin(wt)), np.mean(voltage * np.cos(wt))))
         self.assertAlmostEqual(lead, 10.0, delta=0.01)
+
+
+class HalfPeriodSpectrum(unittest.TestCase):
+    def products(self, lower, upper, start=0.0):
+        """Tones of 1 V at 2.435 and 2.445 GHz, products of lower and upper volts 10 MHz outside, over one window."""
+        time = start + bench.STEP * np.arange(bench.POINTS)
+        near = sum(amplitude * np.cos(2 * np.pi * hertz * time + phase)
+                   for hertz, amplitude, phase in ((2.425e9, lower, 0.3), (2.435e9, 1.0, 0.0), (2.445e9, 1.0, 1.1),
+                                                   (2.455e9, upper, -0.7)))
+        # the second harmonic and an envelope term fall between bins, the third harmonic on one far away
+        far = 0.03 * np.cos(2 * np.pi * 4.88e9 * time) + 0.01 * np.cos(2 * np.pi * 10e6 * time) \
+            + 0.1 * np.cos(2 * np.pi * 7.315e9 * time)
+        return bench.half_period_spectrum(near + far)
+
+    def test_known_products(self):
+        spectrum = self.products(0.03, 0.01)
+        for offset, volts in ((-3, 0.03), (-1, 1.0), (1, 1.0), (3, 0.01)):
+            self.assertAlmostEqual(spectrum[offset], float(envelope.power_of(volts)), delta=0.05, msg=offset)
+        self.assertAlmostEqual(bench.model_bench.transistor_im3(spectrum), 20 * math.log10(0.03), delta=0.05)
+
+    def test_worse_side_in_both_orders(self):
+        lower = bench.model_bench.transistor_im3(self.products(0.02, 0.01))
+        upper = bench.model_bench.transistor_im3(self.products(0.01, 0.02))
+        self.assertAlmostEqual(lower, upper, delta=0.05)
+        self.assertAlmostEqual(lower, 20 * math.log10(0.02), delta=0.05)
+
+    def test_window_start_does_not_matter(self):
+        early, late = self.products(0.03, 0.01), self.products(0.03, 0.01, start=bench.SETTLE + 7e-12)
+        for offset in (-3, -1, 1, 3):
+            self.assertAlmostEqual(early[offset], late[offset], delta=0.05, msg=offset)
 
 
 class Main(unittest.TestCase):
@@ -256,9 +286,9 @@ class Main(unittest.TestCase):
             log.write_text((MODEL_CASES / "coarse_tt.log").read_text())
             return log
         log.write_text("code = 22\n")
-        time = bench.SETTLE + bench.STEP * np.arange(8193)
+        time = bench.SETTLE + bench.STEP * np.arange(bench.POINTS + 1)
         voltage = sum(amplitude * np.sin(2 * np.pi * hertz * time)
-                      for hertz, amplitude in zip((2.38e9, 2.42e9, 2.46e9, 2.50e9),
+                      for hertz, amplitude in zip((2.425e9, 2.435e9, 2.445e9, 2.455e9),
                                                   (self.products[name], 1.0, 1.0, self.products[name] / 2)))
         np.savetxt(self.folder / f"{name}_two_tone.dat", np.column_stack([time, voltage]))
         return log
@@ -286,13 +316,13 @@ class Main(unittest.TestCase):
         with open(self.folder / "two_tone_spectra.csv", newline="") as handle:
             rows = [row for row in csv.reader(handle) if not row[0].startswith("#")]
         self.assertEqual(rows[0], ["offset_mhz", "plain_dbm", "predistorted_dbm"])
-        self.assertEqual([float(row[0]) for row in rows[1:]], [20.0 * offset for offset in range(-11, 12, 2)])
+        self.assertEqual([float(row[0]) for row in rows[1:]], [5.0 * offset for offset in range(-11, 12, 2)])
         for name in ("plain", "predistorted"):
             deck = (self.folder / f"{name}.sp").read_text()
             self.assertIn("set num_threads=1", deck)
             self.assertIn(f'file="{name}_drive.txt"', deck)
             drive = np.loadtxt(self.folder / f"{name}_drive.txt")
-            self.assertGreaterEqual(drive[-1, 0], bench.SETTLE + bench.model_bench.TWO_TONE_PERIOD)
+            self.assertGreaterEqual(drive[-1, 0], bench.SETTLE + bench.WINDOW)
             self.assertTrue(np.allclose(np.diff(drive[:, 0]), bench.STEP, rtol=1e-6, atol=0))
 
     def test_failed_simulation_prints_no_figure(self):
