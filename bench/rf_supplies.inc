@@ -1,7 +1,7 @@
 * supplies, reference and the logic's source resistances around pa_rf
 * each deck drives b0 to b5, pd_source and lp_source
 
-* klu took about a tenth off these decks' run time at tt, with figures within the solver's tolerance
+* klu took a tenth to a fifth off these decks' run time at tt, with figures within the solver's tolerance
 .option klu
 
 .include ../circuit/pa_rf.spice

@@ -1,7 +1,7 @@
 * supplies, reference, clock and control pins around pa_top
 * each deck sets t_vdd, t_vpa, ramp, t_clk, t_rst and t_en, and drives pd_source and lp_source
 
-* klu took about a tenth off these decks' run time at tt, with figures within the solver's tolerance
+* klu took a tenth to a fifth off these decks' run time at tt, with figures within the solver's tolerance
 .option klu
 
 .include ../circuit/pa_rf.spice

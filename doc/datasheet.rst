@@ -16,9 +16,9 @@ The figures of this datasheet, its curves and its stress tables come from the ru
 Electrical characteristics, made before ``pa_driver``, ``pa_match``, ``sense_pair`` and ``comparator`` were drawn and
 before the interstage and the input were retuned (0.72 nH drain coil, 6.8 pF drain bypass, 3.4 nH input shunt coil).
 Those runs have not been repeated on the drawn circuit, so the figures under Electrical characteristics, Curves and
-Device stress describe the earlier circuit. The figures of Supplies, Calibration timing and Modes come from the
-``modes`` run on the drawn circuit with its sleep and low-power modes, and the README gives every sign-off figure of
-that run.
+Device stress describe the earlier circuit. The figures of Supplies, Calibration timing, Modes, Ruggedness and
+Predistortion come from the ``rugged`` run, the sign-off run of the drawn circuit with its modes, its 10 pF cascode
+gate bypass and its predistortion tables, and the README gives every sign-off figure of that run.
 
 Block diagram
 -------------
@@ -121,9 +121,9 @@ Supplies
        (for example 100 Mohm in parallel with 1 pF)
 
 The quiescent power of all rails at the typical corner after calibration is 63.4 mW at full bias and 34.2 mW in the
-low-power mode (``modes`` run). The calibration logic draws no supply current in ngspice, so its share is taken from
+low-power mode (``rugged`` run). The calibration logic draws no supply current in ngspice, so its share is taken from
 the power report of its OpenROAD flow at the tt library, 18.6 uW at 8 MHz, and the totals stay 63.4 and 34.2 mW.
-Asleep with ``clk`` stopped, both rails draw 0.006 uA at tt and the logic leaks 0.0006 uA.
+Asleep with ``clk`` stopped, both rails draw 0.008 uA at tt and the logic leaks 0.0006 uA.
 
 Calibration timing
 ------------------
@@ -171,16 +171,16 @@ held and ``done`` low.
 The logic is implemented on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow``) in 234 cells and 2352 um2
 of cell area. Timed alone at the ss and ff libraries at -40 and 100 C with a 5% derate, its worst setup slack is
 58.36 ns (ss, -40 C) and its worst hold slack 0.190 ns (ff, -40 C) against the 125 ns clock, and it routes with no
-design-rule or antenna violation (``flow``, ``modes`` run). Its self-checking testbench passes 171 cases, and its
-reset test in Icarus finds no unknown output (``logic``, ``modes`` run).
+design-rule or antenna violation (``flow``, ``rugged`` run). Its self-checking testbench passes 171 cases, and its
+reset test in Icarus finds no unknown output (``logic``, ``rugged`` run).
 
 Modes
 -----
 
 ``pd`` and ``lp`` are vdd-domain inputs. The bias switches in ``bias_ref`` follow them directly, and the calibration
-logic takes both through synchronisers. Every figure of this section comes from the ``modes`` run, ``make check``
+logic takes both through synchronisers. Every figure of this section comes from the ``rugged`` run, ``make check``
 of 2026-12-21 on the drawn circuit with every block simulated from its extracted layout (the README gives its
-report), and the figures of the later sections still describe the earlier circuit.
+report), and the figures of Electrical characteristics, Curves and Device stress still describe the earlier circuit.
 
 Sleep
 ~~~~~
@@ -204,8 +204,8 @@ in progress stops with ``done`` low. When ``pd`` falls, the amplifier wakes at t
      - Limit
    * - Supply current of vdd and vpa, 10 us after ``pd`` rises, ``clk`` stopped
      - 0.002 (ss_cold)
-     - 0.006
-     - 1.36 (ff_hot)
+     - 0.008
+     - 1.37 (ff_hot)
      - uA
      - 0.8 at tt, 20
    * - Leakage of the calibration logic, tt library (flow's power report)
@@ -215,9 +215,9 @@ in progress stops with ``done`` low. When ``pd`` falls, the amplifier wakes at t
      - uA
      - 0.2
    * - Time from ``pd`` rising until every clamped node is within 20 mV of its rail
-     - 0.17 (ff_cold)
-     - 0.27
-     - 0.43 (ss_hot)
+     - 0.16 (ff_cold)
+     - 0.25
+     - 0.39 (ss_hot)
      - us
      - 1
    * - Output-stage Iq 5 us after ``pd`` falls, against its value before sleep
@@ -227,15 +227,15 @@ in progress stops with ``done`` low. When ``pd`` falls, the amplifier wakes at t
      - %
      - within 2
    * - Time after ``pd`` falls until the output-stage Iq is last within 2% of its value before sleep
-     - 0.77 (ff_hot)
-     - 1.13
-     - 1.80 (ss_cold)
+     - 0.64 (ff_hot)
+     - 0.95
+     - 1.51 (ss_cold)
      - us
      -
    * - Thin-oxide \|Vgd\| of the output and replica devices and Vds of the reference copy in sleep
-     - 0.41 (ff_hot)
-     - 0.56
-     - 0.60 (ss_cold)
+     - 0.40 (ff_hot)
+     - 0.55
+     - 0.59 (ss_cold)
      - V
      - 1.98
    * - Cascode \|Vgd\| in sleep
@@ -245,7 +245,7 @@ in progress stops with ``done`` low. When ``pd`` falls, the amplifier wakes at t
      - V
      - 5.5
 
-The sum of the transistors' sleep current and the logic's leakage is 0.007 uA at tt, against 1 uA.
+The sum of the transistors' sleep current and the logic's leakage is 0.009 uA at tt, against 1 uA.
 
 Low-power mode
 ~~~~~~~~~~~~~~
@@ -269,76 +269,76 @@ calibration is needed.
      - Unit
      - Limit
    * - Output P1dB at 2.44 GHz into 50 ohm
-     - 16.44
-     - 16.61
-     - 14.79
-     - 16.43
-     - 15.06
+     - 16.15
+     - 16.52
+     - 14.33
+     - 16.23
+     - 14.09
      - dBm
      - 11
    * - Small-signal gain at 2.44 GHz
-     - 17.64
-     - 18.70
-     - 15.77
+     - 17.59
+     - 18.61
+     - 15.63
      - 21.52
-     - 16.93
+     - 16.83
      - dB
      - 14
    * - Least stability factor K, 0.1 to 10 GHz
-     - 39.0
-     - 47.8
-     - 73.2
-     - 17.3
-     - 32.9
+     - 30.6
+     - 36.9
+     - 58.4
+     - 12.5
+     - 26.6
      -
      - 1
    * - Greatest \|delta\|, 0.1 to 10 GHz
-     - 0.843
-     - 0.848
-     - 0.845
-     - 0.839
-     - 0.837
+     - 0.836
+     - 0.842
+     - 0.840
+     - 0.831
+     - 0.830
      -
      - 1
    * - PAE at P1dB, both rails
-     - 38.2
-     - 41.1
-     - 32.4
-     - 39.7
-     - 31.1
+     - 37.3
+     - 40.9
+     - 30.7
+     - 39.1
+     - 27.4
      - %
      -
    * - PAE at 10 dBm output, both rails
      - 17.5
-     - 19.7
-     - 18.0
+     - 19.6
+     - 17.9
      - 17.1
-     - 15.7
+     - 15.6
      - %
      -
    * - PAE at 10 dBm output, full bias, for comparison
-     - 13.7
+     - 13.6
      - 15.0
      - 14.7
      - 12.9
-     - 12.4
+     - 12.3
      - %
      -
 
 The quiescent power of both rails after the calibration in this mode is 34.2 mW at tt, against 36 mW. Over 8
 mismatch samples the calibrated Iq lies within -5.10 to +1.27% of 8 mA at ss_cold and ff_hot, and the calibration
 takes 38.8 cycles. The oxide stress of the low-power sweep up to 3 dB beyond its P1dB stays within the limits of
-the full bias: thin-oxide \|Vgs\| 1.80 V (ss_cold) and \|Vgd\| 1.86 V (ff_hot), cascode \|Vgd\| 4.98 V (ff_cold).
+the full bias: thin-oxide \|Vgs\| 1.81 V (ss_cold) and \|Vgd\| 1.81 V (ff_hot), cascode \|Vgd\| 4.79 V (ff_cold).
 
 The comparator's 3-sigma offset at this mode's common mode (vpa - 0.2 V) is -4.48 to +3.43 mV at tt over 30
-samples, against 4.5 mV, so it has almost no margin. The static trim of 30 samples gives -7.69 to +6.61% at
+samples, against 4.5 mV, so it has almost no margin. The static trim of 30 samples gives -7.68 to +6.62% at
 ss_cold (mean and 3 sigma), which misses its 7.5% budget, and -5.53 to +4.50% at ff_hot. The README lists this
 with its reason.
 
 .. figure:: pa_modes_pae.png
 
    PAE against output power at 2.44 GHz in both modes, tt and the corner of least P1dB of each mode, from the
-   ``power`` and ``power_lp`` runs of the ``modes`` run (``scripts/plots.py modes``).
+   ``power`` and ``power_lp`` runs of the ``rugged`` run (``scripts/plots.py modes``).
 
 Sequencing
 ~~~~~~~~~~
@@ -800,6 +800,140 @@ own input P1dB.
      - 2.18 dBm
      - thin-oxide \|Vgd\|, 2.02 V
 
+Ruggedness
+----------
+
+The amplifier is driven at full bias at its own 50 ohm input P1dB, and the load is then moved to a 3:1 mismatch
+(\|Gamma\| = 0.5) at eight phases, 0 to 315 degrees in 45 degree steps, through a lossless 50 ohm line into 150 ohm,
+so the mismatch holds at the harmonics too. Each stress figure below is the worst over the eight phases, and the
+output power and the peak drain current of the output stack are those of the phase that comes nearest to any limit
+(``vswr``, ``rugged`` run). The phase is that of Gamma at ``rf_out``, 0 degrees being the 150 ohm load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 10 9 9 9 9 9 10 11 13
+
+   * - Corner
+     - Input P1dB (dBm)
+     - Thin \|Vgs\| (V)
+     - Thin \|Vgd\| (V)
+     - Output device Vds (V)
+     - Cascode Vds (V)
+     - Cascode \|Vgd\| (V)
+     - Phase (deg)
+     - Pout (dBm)
+     - Peak drain current (mA)
+   * - tt
+     - -2.27
+     - 1.30
+     - 1.47
+     - 1.22
+     - 6.09
+     - 5.12
+     - 0
+     - 15.4
+     - 108
+   * - ss_cold
+     - -1.67
+     - 1.46
+     - 1.38
+     - 1.25
+     - 5.99
+     - 4.88
+     - 0
+     - 15.7
+     - 112
+   * - ss_hot
+     - -1.46
+     - 1.32
+     - 1.34
+     - 1.10
+     - 5.13
+     - 4.21
+     - 315
+     - 12.9
+     - 77
+   * - ff_cold
+     - -8.90
+     - 1.02
+     - 1.43
+     - 1.27
+     - 6.27
+     - 5.29
+     - 315
+     - 13.8
+     - 89
+   * - ff_hot
+     - -3.40
+     - 1.15
+     - 1.62
+     - 1.19
+     - 6.09
+     - 5.29
+     - 315
+     - 13.3
+     - 84
+   * - Limit
+     - 
+     - 1.98
+     - 1.98
+     - 1.98
+     - 10.5
+     - 5.5
+     - 
+     - 
+     - 
+
+Every figure holds at the five corners. The cascode's gate is bypassed by 10 pF, so it follows part of the drain
+swing, which holds its \|Vgd\| at 5.29 V where a 20 pF bypass gave 5.61 V at ff_hot. Outside the five corners, where
+vdd is at 1.62 V and vpa at 3.6 V at ff, the input P1dB lies 6.8 dB higher and the cascode \|Vgd\| into the 3:1 load
+reaches 6.47 V at -40 C with high passives, 6.08 V with low passives and 5.41 V at 105 C. No row covers that
+combination, and the README lists it as open.
+
+Predistortion
+-------------
+
+A predistortion table of a corner holds 64 entries over the input amplitude, from zero to the full scale of the
+corner's sweep, +4 dBm available at tt. Entry k stands for k/63 of full scale and holds a drive word, unsigned Q1.15
+of full scale, and a phase word, signed Q0.15 of pi radians in two's complement, both in hexadecimal, with a header
+that gives the corner, the step and the full scale in volts and dBm. A baseband interpolates both words linearly
+between entries and holds entry 63 beyond full scale. The table inverts the envelope model of the corner: the drive
+gives the small-signal gain up to the model's highest output, and its phase cancels the model's AM-PM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 15 15 18 20 18
+
+   * - Corner
+     - Input P1dB (dBm)
+     - Total input (dBm)
+     - IM3 plain (dBc)
+     - IM3 predistorted (dBc)
+     - Improvement (dB)
+   * - tt
+     - -2.27
+     - -5.27
+     - -26.96
+     - -50.42
+     - 23.5
+   * - ss_cold
+     - -1.68
+     - -4.68
+     - -22.70
+     - -40.58
+     - 17.9
+
+The two tones lie 10 MHz apart at 2.435 and 2.445 GHz, and their total average input is 3 dB below the input P1dB
+(``predistortion``, ``rugged`` run). The limit is an improvement of 10 dB at tt and ss_cold. The table serves signals
+as wide as the IEEE 802.15.4 channels of a 2.4 GHz sensor node. With tones 40 MHz apart the improvement falls to 9.09
+dB at tt and 4.16 dB at ss_cold, because the gain rises 1.2 dB from 2.38 to 2.50 GHz through the interstage and a
+table over the amplitude cannot follow that memory.
+
+.. figure:: pa_predistortion.png
+
+   Output spectra of the two tones at tt and ss_cold, plain and through the corner's table, from the ``predistortion``
+   runs of the ``rugged`` run (``scripts/plots.py predistortion``).
+
 Layout
 ------
 
@@ -809,13 +943,12 @@ drawn first, and ``drawn_cells.png`` shows all seven.
 
 .. figure:: drawn_cells.png
 
-   The seven drawn cells, each at its own scale, drawn by ``scripts/plots.py cells`` from the GDS of the ``modes``
+   The seven drawn cells, each at its own scale, drawn by ``scripts/plots.py cells`` from the GDS of the ``rugged``
    run.
 
 .. figure:: pa_output_layout.png
 
-   ``pa_output``, 47,000 um2 with the MIMs on ``vcas`` and ``g_rep``, drawn from ``build/gds/pa_output.gds``
-   (``datasheet`` run). The upper metals and the MIM plates are outlined.
+   ``pa_output``, 43,052 um2 with the MIMs on ``vcas`` and ``g_rep``, drawn from the GDS of the ``rugged`` run. The upper metals and the MIM plates are outlined.
 
 .. figure:: bias_dac_layout.png
 

@@ -530,8 +530,9 @@ def draw_predistortion(data, path):
     for axes, (corner, values) in zip(panels, data.items()):
         table = values["table"]
         floor = table[:, 1:].max() - 80
-        axes.vlines(table[:, 0] - 3, floor, numpy.maximum(table[:, 1], floor), color="C0", label="plain")
-        axes.vlines(table[:, 0] + 3, floor, numpy.maximum(table[:, 2], floor), color="C3", label="predistorted")
+        apart = 0.15 * (table[1, 0] - table[0, 0])
+        axes.vlines(table[:, 0] - apart, floor, numpy.maximum(table[:, 1], floor), color="C0", label="plain")
+        axes.vlines(table[:, 0] + apart, floor, numpy.maximum(table[:, 2], floor), color="C3", label="predistorted")
         axes.set_ylim(bottom=floor)
         axes.set_title(f"{corner}, {values['total_input_dbm']:.1f} dBm in: IM3 {values['plain_im3_dbc']:.1f} and "
                        f"{values['predistorted_im3_dbc']:.1f} dBc", fontsize=8)

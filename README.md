@@ -40,27 +40,27 @@ The `comparator_offset` rows instantiate the comparator alone and take its extra
 configuration judges its row on its layout.
 
 Every figure below was made by `signoff run signoff/pa.toml`, started by `bash .ci/run` (which runs `make check`) on
-2026-12-21 in a fresh clone of the project at commit 01254de (the `modes` run of the datasheet). The later
-commits change documents and the pending list, and draw the figures from this run.
+2026-12-21 in a fresh clone of the project at commit fa4ef53 (the `rugged` run of the datasheet). The later
+commits change documents, the plot script and its tests, and draw the figures from this run.
 Rows marked with samples ran 8 fixed-seed mismatch samples at each of the five corners (40 runs). Stretch rows gate
 nothing.
 
 | Row | Limit | tt | Worst (corner) | Status | Bench |
 |---|---|---|---|---|---|
-| Output P1dB | at least 13 dBm | 16.22 dBm | 14.42 dBm (ff_cold), 14.68 dBm at ss_hot | met | power |
-| Small-signal gain at 2.44 GHz | at least 14 dB | 19.15 dB | 16.87 dB (ss_hot) | met | ac |
-| PAE at P1dB, both rails | at least 20% | 36.6% | 28.2% (ff_hot) | met | power |
-| PAE at P1dB, typical (stretch) | at least 30% | 36.6% | | met | power |
-| Stability factor K, 0.1 to 10 GHz | above 1 | 30.7 | 12.6 (ff_cold) | met | ac |
-| Stability determinant, 0.1 to 10 GHz | below 1 | 0.836 | 0.842 (ss_cold) | met | ac |
+| Output P1dB | at least 13 dBm | 15.90 dBm | 13.70 dBm (ff_cold), 14.03 dBm at ff_hot | met | power |
+| Small-signal gain at 2.44 GHz | at least 14 dB | 19.13 dB | 16.74 dB (ss_hot) | met | ac |
+| PAE at P1dB, both rails | at least 20% | 35.5% | 25.2% (ff_hot) | met | power |
+| PAE at P1dB, typical (stretch) | at least 30% | 35.5% | | met | power |
+| Stability factor K, 0.1 to 10 GHz | above 1 | 23.2 | 8.32 (ff_cold) | met | ac |
+| Stability determinant, 0.1 to 10 GHz | below 1 | 0.828 | 0.834 (ss_cold) | met | ac |
 | Iq after calibration, with samples | within 10% | -4.0 to +0.9% | -4.0% (tt, sample 8) | met | cal |
 | Iq at the reset code 32 (stretch, no limit) | printed | | -1.3 to +18.7% over the 40 runs | printed | cal |
 | Calibration time from `en` | at most 64 cycles | 38.8 cycles | 38.8 cycles (every corner) | met | cal |
 | Quiescent power, all rails | at most 100 mW | 63.4 mW | tt only | met | system |
-| Whole circuit gain after its own calibration, typical | at least 14 dB | 19.51 dB | tt only | met | system |
-| Whole circuit gain after its own calibration | at least 14 dB | 19.51 dB | 17.18 dB (ss_hot) | met | system |
-| Envelope model P1dB less the transistors' P1dB | within 1 dB | +0.001 dB | -0.19 dB (ff_hot) | met | model |
-| Two-tone IM3 at 6 dB back-off, model (stretch) | at most -25 dBc | -43.0 dBc | -34.4 dBc (ss_hot) | met | model |
+| Whole circuit gain after its own calibration, typical | at least 14 dB | 19.45 dB | tt only | met | system |
+| Whole circuit gain after its own calibration | at least 14 dB | 19.45 dB | 16.99 dB (ss_hot) | met | system |
+| Envelope model P1dB less the transistors' P1dB | within 1 dB | -0.06 dB | -0.12 dB (ff_hot) | met | model |
+| Two-tone IM3 at 6 dB back-off, model (stretch) | at most -25 dBc | -38.9 dBc | -32.7 dBc (ss_hot) | met | model |
 | Logic testbench failures | 0 | 0 | once | met | logic |
 | Logic testbench cases, every target code | at least 64 | 171 | once | met | logic |
 | Unknown output bits after reset, Icarus | 0 | 0 | once | met | logic |
@@ -73,36 +73,41 @@ the worst value over every drive level of the power sweep, up to 3 dB beyond P1d
 
 | Row | Limit | tt | Worst (corner) | Bench |
 |---|---|---|---|---|
-| Thin-oxide \|Vgs\| | at most 1.98 V | 1.51 V | 1.72 V (ss_cold) | power |
-| Thin-oxide \|Vgd\| | at most 1.98 V | 1.62 V | 1.76 V (ff_hot) | power |
-| Output input device Vds | at most 1.98 V | 1.11 V | 1.15 V (ff_cold) | power |
-| Cascode Vds | at most 10.5 V | 5.21 V | 5.47 V (ff_cold) | power |
-| Cascode \|Vgd\| | at most 5.5 V | 4.28 V | 4.63 V (ff_hot) | power |
+| Thin-oxide \|Vgs\| | at most 1.98 V | 1.48 V | 1.73 V (ss_cold) | power |
+| Thin-oxide \|Vgd\| | at most 1.98 V | 1.60 V | 1.73 V (ff_hot) | power |
+| Output input device Vds | at most 1.98 V | 1.17 V | 1.22 V (ff_cold) | power |
+| Cascode Vds | at most 10.5 V | 5.05 V | 5.22 V (ff_cold) | power |
+| Cascode \|Vgd\| | at most 5.5 V | 4.10 V | 4.34 V (ff_hot) | power |
 | Iq after calibration with 100 ns supply ramps and `en` as the supplies reach range | within 10% | -0.04% | -1.20% (ss_hot) | cal_fast |
 | `done` before vpa is in range, with `en` raised before the vpa ramp | 0 | 0 | tt only | cal_early |
 | Calibration time from `en`, within the modes' budget | at most 40 cycles | 38.8 cycles | 38.8 cycles (every corner) | cal |
 | Logic's code less the code of a static search on the same devices, with samples | within one step | 0 to +1 | -1 and +1 | cal |
-| Iq after the static trim search, mean and 3 sigma of 30 samples | within 7.5% | | -5.69 to +4.73% (ss_cold), -4.30 to +3.64% (ff_hot) | trim |
+| Iq after the static trim search, mean and 3 sigma of 30 samples | within 7.5% | | -5.75 to +4.75% (ss_cold), -4.30 to +3.64% (ff_hot) | trim |
 | Comparator offset, mean and 3 sigma of 30 samples, share of the 0.4 V sense drop | within 1.125% | -0.79 to +0.64% | -0.68 to +0.60% at ss_cold | comparator_offset |
-| Sense node settled within 0.5 mV after a 16-code step | at most 250 ns | 91.5 ns | 119.9 ns (ss_hot) | dac_settle |
+| Sense node settled within 0.5 mV after a 16-code step | at most 250 ns | 91.6 ns | 119.9 ns (ss_hot) | dac_settle |
 | Leakage of the routed logic at the tt library | at most 0.2 uA | 0.0006 uA | once | flow |
-| Envelope model output P1dB | at least 13 dBm | 16.22 dBm | 14.39 dBm (ff_cold) | model |
-| Envelope model gain less the transistors' gain, largest at the fine levels | within 0.3 dB | -0.079 dB | -0.079 dB (tt) | model |
-| Envelope model AM-PM less the transistors' AM-PM, largest at the fine levels | within 3 degrees | +0.40 deg | +0.77 deg (ss_cold) | model |
-| Input reflection \|S11\| at 2.44 GHz (stretch) | at most -10 dB | -17.6 dB | -14.7 dB (ss_hot) | ac |
-| Frequency of the gain's peak (stretch) | 2.2 to 2.7 GHz | 2.575 GHz | 2.53 (ss_cold) to 2.665 GHz (ff_hot) | ac |
+| Envelope model output P1dB | at least 13 dBm | 15.90 dBm | 13.62 dBm (ff_cold) | model |
+| Envelope model gain less the transistors' gain, largest at the fine levels | within 0.3 dB | -0.082 dB | -0.082 dB (tt) | model |
+| Envelope model AM-PM less the transistors' AM-PM, largest at the fine levels | within 3 degrees | +0.33 deg | +0.64 deg (ss_cold) | model |
+| Input reflection \|S11\| at 2.44 GHz (stretch) | at most -10 dB | -17.6 dB | -14.8 dB (ss_hot) | ac |
+| Frequency of the gain's peak (stretch) | 2.2 to 2.7 GHz | 2.575 GHz | 2.485 (ss_cold, ss_hot) to 2.665 GHz (ff_hot) | ac |
+| Stress into a 3:1 load at the 50 ohm input P1dB, worst of eight phases | as the stress rows above | | every figure met, cascode \|Vgd\| 5.29 V (ff_hot) | vswr |
+| Two-tone IM3 improvement of the predistortion table, tones 10 MHz apart at 3 dB below the input P1dB | at least 10 dB | 23.5 dB | 17.9 dB (ss_cold) | predistortion |
 
-The rows of the sleep and low-power modes follow under Modes.
+The rows of the sleep and low-power modes follow under Modes, and those of the 3:1 load and the predistortion under
+Ruggedness and Predistortion.
 
 The driver's drain amplitude and peak Vds are printed by `power` without a row, because its drain is fed from vdd
 through a coil and no Vds limit can hold on it at ff (review item D1). Over the sweep up to 3 dB beyond P1dB, the
-amplitude is 0.14 V (ff_cold) to 0.28 V (ss_cold), and the peak Vds is 1.80 V (ss_hot) to 2.16 V (ff_hot). The trimmed
+amplitude is 0.12 V (ff_cold) to 0.28 V (ss_cold), and the peak Vds is 1.79 V (ss_hot) to 2.15 V (ff_hot). The trimmed
 code of the RF testbenches is 23 at tt, 29 at ss_cold, 23 at ss_hot, 27 at ff_cold and 18 at ff_hot. \|S22\| at 2.44
-GHz is -3.1 to -5.1 dB, which no row holds.
+GHz is -2.9 to -5.3 dB, which no row holds.
 
 `signoff run` ends SIGNOFF OPEN on `signoff/pa.toml`, because the low-power static trim (`lp_iq_trim`) misses its
 budget and stands on the pending list, and SIGNOFF PASS on the seven cell configurations. The pending list also
-holds the datasheet, whose electrical tables and curves have not been repeated on the drawn circuit.
+holds the datasheet, whose electrical tables and curves have not been repeated on the drawn circuit, and the 3:1 load
+at the crossings of vdd low and vpa high at ff, outside the five corners, where the cascode \|Vgd\| passes its limit
+(under Ruggedness).
 
 ### Modes
 
@@ -117,15 +122,15 @@ raises `pd` and holds `clk` low for 10.5 us (review item E1), then lowers `pd` a
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| Supply current of vdd and vpa, 10 us after `pd` rises | at most 0.8 uA at tt, 20 uA at every corner | 0.006 uA | 1.36 uA (ff_hot) |
-| Time until `vbias`, `ibd`, `vcas` and `vbp` are within 20 mV of their rails | at most 1 us | 0.27 us | 0.43 us (ss_hot), 0.37 us at ss_cold |
-| Thin-oxide \|Vgd\| of the output and replica devices, Vds of the reference copy, in sleep | at most 1.98 V | 0.56 V | 0.60 V (ss_cold) |
+| Supply current of vdd and vpa, 10 us after `pd` rises | at most 0.8 uA at tt, 20 uA at every corner | 0.008 uA | 1.37 uA (ff_hot) |
+| Time until `vbias`, `ibd`, `vcas` and `vbp` are within 20 mV of their rails | at most 1 us | 0.25 us | 0.39 us (ss_hot), 0.33 us at ss_cold |
+| Thin-oxide \|Vgd\| of the output and replica devices, Vds of the reference copy, in sleep | at most 1.98 V | 0.55 V | 0.59 V (ss_cold) |
 | Cascode \|Vgd\| in sleep, vpa present | at most 5.5 V | 3.3 V | 3.6 V (ff) |
-| Cascode Vds in sleep | at most 10.5 V | 3.30 V | 3.73 V (ff_cold) |
+| Cascode Vds in sleep | at most 10.5 V | 3.36 V | 3.79 V (ff_cold) |
 | Output-stage Iq 5 us after `pd` falls, against its value before sleep | within 2% | 0.000% | -0.0001% (ff_hot) |
 
-The Iq is back within 2% of its value 0.77 (ff_hot) to 1.80 us (ss_cold) after `pd` falls. The logic's leakage at
-the tt library is 0.0006 uA (`flow`), so the sum at tt is 0.007 uA against the 1 uA budget.
+The Iq is back within 2% of its value 0.64 (ff_hot) to 1.51 us (ss_cold) after `pd` falls. The logic's leakage at
+the tt library is 0.0006 uA (`flow`), so the sum at tt is 0.009 uA against the 1 uA budget.
 
 In the low-power mode (`lp` high) `bias_ref` halves the reference copy into Rref and takes the DAC unit current to
 0.4 of its full value, so the output stage trims to 8 mA at codes of 17 (ff_hot) to 36 (ss_cold). Halving the unit
@@ -135,23 +140,23 @@ current.
 
 | Row | Limit | tt | Worst (corner) | Bench |
 |---|---|---|---|---|
-| Output P1dB | at least 11 dBm | 16.44 dBm | 14.79 dBm (ss_hot) | power_lp |
-| Small-signal gain at 2.44 GHz | at least 14 dB | 17.64 dB | 15.77 dB (ss_hot) | ac_lp |
-| Stability factor K, 0.1 to 10 GHz | above 1 | 39.0 | 17.3 (ff_cold) | ac_lp |
-| Stability determinant, 0.1 to 10 GHz | below 1 | 0.843 | 0.848 (ss_cold) | ac_lp |
-| Thin-oxide \|Vgs\| and \|Vgd\| over the sweep | at most 1.98 V | 1.68 and 1.72 V | 1.80 V (ss_cold) and 1.86 V (ff_hot) | power_lp |
-| Output input device Vds, cascode Vds and \|Vgd\| | 1.98, 10.5 and 5.5 V | 1.12, 5.25 and 4.33 V | 1.18 V (ff_cold), 5.92 V (ff_cold), 4.98 V (ff_cold) | power_lp |
+| Output P1dB | at least 11 dBm | 16.15 dBm | 14.09 dBm (ff_hot) | power_lp |
+| Small-signal gain at 2.44 GHz | at least 14 dB | 17.59 dB | 15.63 dB (ss_hot) | ac_lp |
+| Stability factor K, 0.1 to 10 GHz | above 1 | 30.6 | 12.5 (ff_cold) | ac_lp |
+| Stability determinant, 0.1 to 10 GHz | below 1 | 0.836 | 0.842 (ss_cold) | ac_lp |
+| Thin-oxide \|Vgs\| and \|Vgd\| over the sweep | at most 1.98 V | 1.65 and 1.71 V | 1.81 V (ss_cold) and 1.81 V (ff_hot) | power_lp |
+| Output input device Vds, cascode Vds and \|Vgd\| | 1.98, 10.5 and 5.5 V | 1.17, 5.10 and 4.15 V | 1.26 V (ff_cold), 5.75 V (ff_cold), 4.79 V (ff_cold) | power_lp |
 | Iq after calibration, 8 samples at ss_cold and ff_hot | within 10% of 8 mA | | -5.10% (ss_cold, sample 8) to +1.27% | cal_lp |
 | Calibration time from `en` | at most 40 cycles | 38.8 cycles | tt only | cal_lp |
 | Quiescent power, all rails | at most 36 mW | 34.2 mW | tt only | cal_lp |
 | Comparator offset at vpa - 0.2 V, mean and 3 sigma of 30 samples | within 4.5 mV | -4.48 to +3.43 mV | -3.78 to +3.09 mV at ss_cold | comparator_offset_lp |
-| Static trim, mean and 3 sigma of 30 samples | within 7.5% | | **-7.69 to +6.61% (ss_cold), missed**; -5.53 to +4.50% (ff_hot) | trim_lp |
-| Sense node settled within 0.25 mV after a 16-code step | at most 250 ns | 148.6 ns | 196.9 ns (ss_hot) | dac_settle_lp |
+| Static trim, mean and 3 sigma of 30 samples | within 7.5% | | **-7.68 to +6.62% (ss_cold), missed**; -5.53 to +4.50% (ff_hot) | trim_lp |
+| Sense node settled within 0.25 mV after a 16-code step | at most 250 ns | 148.3 ns | 196.5 ns (ss_hot) | dac_settle_lp |
 
-`power` and `power_lp` print the PAE at 10 dBm output, where the low-power mode saves 3.3 to 4.8 points: 13.7%
-against 17.5% at tt, and 12.4% against 15.7% at ff_hot, the least of each mode.
+`power` and `power_lp` print the PAE at 10 dBm output, where the low-power mode saves 3.2 to 4.6 points: 13.6%
+against 17.5% at tt, and 12.3% against 15.6% at ff_hot, the least of each mode.
 
-The static trim in the low-power mode misses its 7.5% budget at ss_cold by 0.19 points. Each sample's low-power error
+The static trim in the low-power mode misses its 7.5% budget at ss_cold by 0.18 points. Each sample's low-power error
 is 1.33 times its full-bias error (correlation 0.97), so the replica pair at half its current density sets the
 spread, and only a larger replica in `pa_output` would reduce it. The design notes record three attempts, and the row
 stays printed as unmet on the pending list, its best figure -7.52%. The
@@ -163,7 +168,7 @@ No strobe comes while the bias moves (review item E5). After `pd` falls or `lp` 
 
 | Case | Iq after calibration | Code less that of a static search | Cycles from `en` |
 |---|---|---|---|
-| power-up with `pd` high and the clock stopped, then `pd` low, the clock and `en` together (`cal_wake`) | -0.22% | 0 | 72.0 |
+| power-up with `pd` high and the clock stopped, then `pd` low, the clock and `en` together (`cal_wake`) | +0.28% | 0 | 73.0 |
 | full bias, then `lp` and `en` 10 ns apart (`cal_lp_change`) | -1.84% of 8 mA | 0 | 73.7 |
 
 The calibration keeps its sequence with 6 cycles of Settle and 5 a bit, 39 cycles from `en` in both modes. The
@@ -171,15 +176,87 @@ strobe comes 500 ns after each trial code, at least twice the settling of the se
 the largest of a bit decision, which `dac_settle` and `dac_settle_lp` hold to 250 ns at every corner. The first
 shortened sequence, 4 cycles a bit, left the low-power mode 196.5 ns of its 187.5 ns at ss_hot.
 
+### Ruggedness
+
+The `vswr` testbench drives the amplifier at full bias at its own 50 ohm input P1dB, found by a compression search of
+its own, and then presents a 3:1 mismatch (\|Gamma\| = 0.5) at eight phases, 45 degrees apart. The load is a lossless
+50 ohm line into 150 ohm, whose delay sets the phase, so the mismatch holds at the harmonics too, as it does for an
+antenna behind its feed. Each stress figure is the worst over the eight phases, and the rows hold it to the limits of
+the 50 ohm stress rows.
+
+| Corner | Input P1dB | Thin \|Vgs\| | Thin \|Vgd\| | Output device Vds | Cascode Vds | Cascode \|Vgd\| | Phase nearest a limit | Pout there | Peak drain current there |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -2.27 dBm | 1.30 V | 1.47 V | 1.22 V | 6.09 V | 5.12 V | 0 deg | 15.4 dBm | 108 mA |
+| ss_cold | -1.67 dBm | 1.46 V | 1.38 V | 1.25 V | 5.99 V | 4.88 V | 0 deg | 15.7 dBm | 112 mA |
+| ss_hot | -1.46 dBm | 1.32 V | 1.34 V | 1.10 V | 5.13 V | 4.21 V | 315 deg | 12.9 dBm | 77 mA |
+| ff_cold | -8.90 dBm | 1.02 V | 1.43 V | 1.27 V | 6.27 V | 5.29 V | 315 deg | 13.8 dBm | 89 mA |
+| ff_hot | -3.40 dBm | 1.15 V | 1.62 V | 1.19 V | 6.09 V | 5.29 V | 315 deg | 13.3 dBm | 84 mA |
+| limit | | 1.98 V | 1.98 V | 1.98 V | 10.5 V | 5.5 V | | | |
+
+The phase is that of Gamma at `rf_out` against 50 ohm, 0 degrees being the 150 ohm load. With the cascode gate
+bypassed by 20 pF the cascode \|Vgd\| reached 5.59 V at ff_cold and 5.61 V at ff_hot, the drain peaking at 7.5 V
+over a `vcas` of 1.7 V. The bypass is now 10 pF, so the gate follows part of the drain swing, as in a
+self-biased cascode (Sowlati and Leenaerts, "A 2.4-GHz 0.18-um CMOS self-biased cascode power amplifier"). The price is
+0.7 dB of P1dB at ff_cold (13.70 dBm against 14.42 dBm), 3 points of PAE at ff_hot (25.2% against 28.2%) and K at
+ff_cold, 8.3 against 12.6, and 5.9 against 6.9 with the gate resistances in series (`make gate-resistance`, run on
+the circuit of this step and on the one before). A higher `vcas` at the fast corners moved the trim code to the bottom
+of the DAC, and a smaller bypass cost more P1dB, as the design notes record.
+
+The rows hold at the five corners only. At the crossings of ff with vdd at 1.62 V and vpa at 3.6 V, where the input P1dB
+lies 6.8 dB higher than at ff_cold, `vswr` gives a cascode \|Vgd\| of 6.47 V at -40 C with passives high, 6.08 V
+with passives low and 5.41 V at 105 C (`signoff sim` at those crossings, recorded in the design notes). That stands on
+the pending list. `make crossings` does not run `vswr`.
+
+### Predistortion
+
+`model/predistortion.py` inverts the envelope model's AM-AM and AM-PM at one corner into a table of 64 entries over the
+input amplitude, from zero to the amplitude of the sweep's last level. For an input amplitude u it finds the drive d
+whose modelled output \|F(d)\| equals g0 u, g0 being the small-signal gain, and holds the last level beyond the
+model's highest output. The phase is minus the model's AM-PM at d.
+
+| Field | Format |
+|---|---|
+| entry k | input amplitude k times the step, peak volts of the available wave into 50 ohm, 0 to 63 |
+| drive word | unsigned Q1.15 of the input full scale, hexadecimal |
+| phase word | signed Q0.15 of pi radians, two's complement, hexadecimal |
+| header | generator and sweep, corner, entries, input step and full scale in volts and dBm, both formats |
+
+A baseband interpolates both words linearly between entries and holds entry 63 beyond full scale. `make
+predistortion` writes the tables of tt and ss_cold into `build/predistortion/`. The script stops with a message and
+writes no table for a sweep that never compresses, one whose output power is not monotonic, and a missing or garbled
+file.
+
+The `predistortion` testbench makes its own sweep and table, then drives the transistors with two tones 10 MHz apart, at
+2.435 and 2.445 GHz, whose total average input is 3 dB below the input P1dB, once plain and once through the table
+(an RF waveform written to a file and read by XSPICE's file source). The spacing is twice the 5 MHz channel spacing of
+the 2 MHz wide IEEE 802.15.4 signals that a 2.4 GHz sensor node sends.
+
+| Corner | Input P1dB | Total input | IM3 plain | IM3 predistorted | Improvement |
+|---|---|---|---|---|---|
+| tt | -2.27 dBm | -5.27 dBm | -26.96 dBc | -50.42 dBc | 23.5 dB |
+| ss_cold | -1.68 dBm | -4.68 dBm | -22.70 dBc | -40.58 dBc | 17.9 dB |
+
+With tones 40 MHz apart, as in the model's own two-tone, the same tables gain only 9.09 dB at tt and 4.16 dB at
+ss_cold (a `signoff sim` run of the testbench as it was then). The small-signal gain rises 1.2 dB from 2.38 to 2.50
+GHz, nearly all of it in the interstage, and the table's own products cross that slope before the output stage
+compresses, which a table over the amplitude cannot follow. A driver drain coil of 0.545 nH in place of 0.72 nH
+flattens the slope and reaches 10.3 dB at ss_cold at 40 MHz, but only inside a 0.01 nH window that also takes the
+cascode \|Vgd\| into the 3:1 load within 0.011 V of its limit, so it was not kept. The design notes give these runs.
+
+![Two-tone output spectra, plain and predistorted](doc/pa_predistortion.png)
+
+The figure is drawn by `scripts/plots.py predistortion` from the runs of the Results section. The table also lowers
+the fifth-order products, by 8.8 and 17.9 dB at tt and by 5.9 and 8.1 dB at ss_cold, and the tones gain 0.3 to 0.5 dB.
+
 ### Response centred and input matched
 
 The response was tuned high before the driver was drawn: the gain peaked at 2.85 to 3.07 GHz, 2.7 to 3.9 dB above
 its value at 2.44 GHz, where K had its minimum, and \|S11\| at 2.44 GHz was -4.7 to -5.0 dB with the drawn driver.
 Drawing the driver added capacitance at its drain and gate, and with the printed gate resistances in series K fell to
 1.25 at ff_cold. The interstage now resonates near 2.5 GHz with a 6.8 pF drain bypass on a 0.72 nH drain coil, and a
-3.4 nH shunt coil at `rf_in` with a 9.9 pF series capacitor matches the input. The gain peaks at 2.53 to 2.665 GHz,
-\|S11\| is -14.7 to -21.1 dB, and K stays at least 12.5. The design notes list the fourteen attempts behind this
-choice.
+3.4 nH shunt coil at `rf_in` with a 9.9 pF series capacitor matches the input. The gain peaks at 2.485 to 2.665 GHz,
+\|S11\| is -14.8 to -20.8 dB, and K stays at least 8.3, down from 12.5 before the cascode's gate bypass was halved
+for the 3:1 load (under Ruggedness). The design notes list the fourteen attempts behind this choice.
 
 The driver's bias then left only 0.07 dB of P1dB over its limit at the crossing of a fast, cold part with vdd high and
 vpa low, because its always-on feed followed vdd and not temperature. The feed now comes from a thick pfet on vpa and
@@ -203,11 +280,11 @@ the model at a total input of -8.86 dBm, and it has not been repeated on the dra
 
 | Corner | Transistors' P1dB | Model P1dB | Difference | Gain error | AM-PM error | IM3, model |
 |---|---|---|---|---|---|---|
-| tt | 16.22 dBm | 16.22 dBm | +0.001 dB | -0.079 dB | +0.40 deg | -43.0 dBc |
-| ss_cold | 16.69 dBm | 16.67 dBm | -0.02 dB | -0.075 dB | +0.77 deg | -37.0 dBc |
-| ss_hot | 14.69 dBm | 14.59 dBm | -0.09 dB | -0.066 dB | +0.15 deg | -34.4 dBc |
-| ff_cold | 14.42 dBm | 14.39 dBm | -0.03 dB | -0.039 dB | -0.18 deg | -35.9 dBc |
-| ff_hot | 14.76 dBm | 14.57 dBm | -0.19 dB | -0.061 dB | +0.05 deg | -38.0 dBc |
+| tt | 15.97 dBm | 15.90 dBm | -0.06 dB | -0.082 dB | +0.33 deg | -38.9 dBc |
+| ss_cold | 16.62 dBm | 16.60 dBm | -0.02 dB | -0.071 dB | +0.64 deg | -41.7 dBc |
+| ss_hot | 14.30 dBm | 14.23 dBm | -0.07 dB | -0.063 dB | +0.08 deg | -32.7 dBc |
+| ff_cold | 13.70 dBm | 13.62 dBm | -0.08 dB | -0.015 dB | -0.10 deg | -35.7 dBc |
+| ff_hot | 14.03 dBm | 13.91 dBm | -0.12 dB | -0.056 dB | +0.08 deg | -37.7 dBc |
 
 ### Calibration logic
 
@@ -239,7 +316,7 @@ total stays 63.4 mW.
 ### Planted faults
 
 Each fault is a patch that `signoff run` applies to a copy of the project, and each must turn a passing row into a
-failing one. All five were caught in the run above.
+failing one. All six were caught in the run above.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -248,6 +325,7 @@ failing one. All five were caught in the run above.
 | `start_keeps_code` | a new calibration does not load the reset code | `logic_failures` |
 | `replica_finger_drain` | one replica finger pair's drain strapped to the output drain in the layout script | LVS of `pa_output` |
 | `feed_switch_on` | the gate of the vpa feed's series switch tied to vdd instead of `pd_b`, in the schematic and the layout script alike, so the feed drives `ibd` against its clamp in sleep | `sleep_current_tt` (17.6 uA against 0.8 uA at tt) |
+| `predistortion_phase_sign` | the table's phase word takes the model's AM-PM with its own sign, so the table doubles the phase shift instead of cancelling it | `predistortion_im3_improvement` (-4.96 dB at tt and -8.50 dB at ss_cold against 10 dB) |
 
 Since the driver is simulated from its extraction, a slip in its schematic alone no longer reaches the amplifier's
 testbenches, so `input_dc_path` now runs in the driver's own configuration, where LVS refuses it.
@@ -261,7 +339,7 @@ from `signoff run` of those configurations in the same `make check`.
 | Cell | Area | Wiring | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | pa_driver | 35,068 um2 | 475 fF | idle drain current with 36 uA into `ibd` | 1.37 to 1.70 mA | 1.494 mA | 1.409 mA | 1.566 mA |
-| pa_output | 47,000 um2 | 3,198 fF | output-to-replica current ratio against 8, drains at their quiescent voltages | within 3% | +0.44% | +0.33% | +0.66% |
+| pa_output | 43,052 um2 | 2,770 fF | output-to-replica current ratio against 8, drains at their quiescent voltages | within 3% | +0.44% | +0.33% | +0.66% |
 | pa_match | 1,619 um2 | 39 fF | series capacitance at 2.44 GHz against a kit MIM of the schematic's size | within 3% | +0.99% | +0.88% | +1.12% |
 | bias_dac | 11,078 um2 | 1,189 fF | code steps of the master current over codes 0 to 63, smallest to largest | above 0, at most 2% | 0.87 to 1.91% | 0.87 to 1.91% | 0.88 to 1.92% |
 | sense_pair | 17,614 um2 | 1,242 fF | Rref/Rsense against 100, mean and 3 sigma of 30 samples | within 1% | -0.86 to +0.72% | -0.87 to +0.73% | -0.85 to +0.72% |
@@ -345,10 +423,10 @@ Capacitance-only extraction leaves the poly gate resistance out. Each layout scr
 resistance to `build/gds/CELL_gate_resistance.txt`, and `make gate-resistance` runs `ac` at ff_cold on the
 extracted cells with the resistances of `pa_output` and the driver (0.251 ohm) in series at their gates.
 
-On 2026-12-21, on the circuit before the modes were added, with `bias_ref` still a schematic, it gave K min 6.85
-and a gain of 23.63 dB at ff_cold, against 12.50 and 23.54 dB without the resistances, so the amplifier stays stable
-with the gate resistance included. Before the retune, with the driver drawn, the same run gave K min 1.25. It has not
-been repeated with `bias_ref` drawn.
+On 2026-12-21, on the circuit of this release with every cell drawn and the 10 pF cascode gate bypass, it gave K min
+5.91 and a gain of 23.51 dB at ff_cold, against 8.32 and 23.50 dB without the resistances, so the amplifier stays
+stable with the gate resistance included. The same steps on the extraction with the 20 pF bypass gave 6.91 against
+12.58. Before the retune, with the driver drawn, the run gave K min 1.25.
 
 ### Crossings
 
@@ -438,26 +516,33 @@ that every failing item is on the pending list, `signoff/pending`, and the desig
 | `make logic` | runs the logic's self-checking testbench and reset test in Icarus |
 | `make flow` | runs the OpenROAD flow on the logic and prints its slack, violations and power |
 | `make two-tone` | runs a transistor two-tone at tt beside the model's and writes `doc/two_tone.csv` (outside the sign-off run) |
-| `make datasheet` | runs `ac`, `cal`, `power` and `power_lp` (both swept 8 dB past their sign-off range) at every corner and `model` at tt, and draws the datasheet's figures and the drawn cells into `doc/` (outside the sign-off run) |
+| `make predistortion` | runs the `predistortion` testbench at tt and ss_cold and writes each corner's table into `build/predistortion/` (outside the sign-off run) |
+| `make datasheet` | runs `ac`, `cal`, `power` and `power_lp` (both swept 8 dB past their sign-off range) at every corner, `model` at tt and `predistortion` at tt and ss_cold, and draws the datasheet's figures and the drawn cells into `doc/` (outside the sign-off run) |
 
 `bash .ci/run` installs the packages that these use and runs `make check`.
 
 ## CPU time
 
-Each figure is the user CPU time of one simulation with every drawn cell extracted, measured on 2026-12-21 by running
-the deck that `signoff run` wrote for it in the run named under Results once more with ngspice, one at a time. The
-runs are at tt, but `cal_wake` and `cal_lp_change` run only at ss_cold, `trim` and `trim_lp` have no run at tt, so
-their figures are one ss_cold sample, and `comparator_offset` and `comparator_offset_lp` are one tt sample. The
-`model`, `logic` and `flow` figures were measured before the remaining cells were drawn and have not been measured
-again, and the cells' own rows were timed in runs of their own configurations while they were designed.
+The whole `bash .ci/run` named under Results, with `make check`, took 14.0 minutes on 8 cores and 79.6 CPU-minutes
+(4,659 s user and 115 s system), apt and pip included. `signoff run signoff/pa.toml` takes about 12 minutes of it, 9.7
+for the rows and 1.7 for the four planted faults, and the seven cell configurations about 1.5 minutes. The run of the
+previous release took 25.8 to 29.7 minutes and 91 to 106 CPU-minutes. Two changes brought the time down while the two
+new testbenches were added:
 
-The whole `bash .ci/run` named under Results, with `make check`, took 25.8 minutes on 8 cores and 91.4 CPU-minutes,
-apt and pip included. A run of the next commit, which changes no testbench, took 29.3 minutes and 106 CPU-minutes,
-so the machine's load moves these figures by some 15%, and the 100 CPU-minute budget is not met with margin. `signoff run signoff/pa.toml` takes about 16 minutes of it (the rows about 11 and the three
-planted faults about 4), and the seven cell configurations about 7 minutes, most of it the extraction and LVS of
-`pa_output`. The testbenches of the RF path and the loop take about 1.5 times their CPU time of the previous release,
-most of it from the extracted `bias_ref` (148 extracted devices, merged into 39, against about 30 in its schematic
-before the modes), which doubled them before its fingers were merged.
+- Magic took 167 s to extract `pa_output`, nearly all of it over the 25,000 via3 cuts of its two MIM top plates at a
+  1 um pitch. At a 2 um pitch the extracted netlist is the same, line for line, and takes 9 s. The extraction runs in
+  `make extracted`, in each `signoff run` that lists the cell and in the copy of each planted fault.
+- The decks of the RF path and of the whole circuit solve with KLU, which took a tenth to a fifth off their time at
+  tt in runs side by side (`power` 33.8 against 27.1 s, `sleep` 39.6 against 33.3 s, and the analysis of `cal` 24.6
+  against 22.2 s).
+
+Each figure below is the user CPU time of one simulation with every drawn cell extracted. The figures of `vswr` and
+`predistortion` were measured on 2026-12-21 at tt with KLU, rerunning the deck or the command of a `signoff sim` run.
+The others come from the previous release, before KLU, measured the same way on the decks of its sign-off run: at tt,
+but `cal_wake` and `cal_lp_change` only at ss_cold, `trim` and `trim_lp` on one ss_cold sample, and
+`comparator_offset` and `comparator_offset_lp` on one tt sample. The `model`, `logic` and `flow` figures were measured
+before the remaining cells were drawn, and the cells' own rows were timed in runs of their own configurations while
+they were designed.
 
 | Bench | Runs in a whole run | CPU per run | Target per run |
 |---|---|---|---|
@@ -478,6 +563,8 @@ before the modes), which doubled them before its fingers were merged.
 | driver_idle, match_cap, sense_ratio | 3 each on their own cells (sense_ratio 90 with samples) | 2.6 s, 0.5 s, 0.4 s | 30 s |
 | comparator's own offset, ref_copy | 3 each on their own cells | 10.8 s, under 1 s | 30 s |
 | mirror, dac_step | 3 each on their own cells | under 5 s | |
+| vswr | 5 | 32.7 s | 180 s |
+| predistortion | 2, and 2 more for the fault `predistortion_phase_sign` | 71.6 s (17 s for the sweep) | 120 s |
 
 ## Layout of the project
 
@@ -486,7 +573,7 @@ before the modes), which doubled them before its fingers were merged.
 | `circuit/` | one SPICE subcircuit for each block, and the hierarchy files `pa_rf.spice` and `pa_top.spice` |
 | `layout/` | one klayout.db script for each drawn cell, on the shared shapes of `primitives.py` |
 | `rtl/` | the calibration logic, its wrapper for ngspice's `d_cosim`, its testbench and its reset test |
-| `model/` | the envelope model, its testbench and the two-tone configuration |
+| `model/` | the envelope model, the predistortion tables, their testbenches and the two-tone configuration |
 | `flow/` | the OpenROAD flow's configuration of the logic, its constraints and the script that runs and times it |
 | `bench/` | the ngspice decks and their shared fixtures |
 | `scripts/` | the generator of the DAC's unit array, the finger merge, the gate resistance insertion, the crossings runner, the logic testbench's runner and the datasheet's plot script |
