@@ -134,6 +134,18 @@ end
 .end
 """
 
+# the output of a two-tone on an even grid, written to a file
+TWO_TONE_RUN = """\
+.control
+set num_threads=1
+save v(rf_out)
+tran {step:.10g} {stop:.10g} {start:.10g} {step:.10g}
+linearize v(rf_out)
+wrdata {data} v(rf_out)
+.endc
+.end
+"""
+
 TWO_TONE = """\
 model transistor two-tone at 2.42 and 2.46 GHz after the bias trim
 {fixture}
@@ -141,15 +153,7 @@ vlow src tone 0 sin(0 {amplitude:.6g} {low:.6g})
 vhigh tone 0 0 sin(0 {amplitude:.6g} {high:.6g})
 rsrc src rf_in 50
 
-.control
-set num_threads=1
-save v(rf_out)
-tran {step:.10g} {stop:.10g} {start:.10g} {step:.10g}
-linearize v(rf_out)
-wrdata two_tone.dat v(rf_out)
-.endc
-.end
-"""
+{run}"""
 
 
 class Tone:
@@ -261,9 +265,10 @@ class Bench:
         """Tone powers of the transistors, by FFT over one common period: {bin offset: dBm}."""
         tone_amplitude = float(envelope.amplitude_of(total_input_dbm - 10 * math.log10(2)))
         step = TWO_TONE_PERIOD / TWO_TONE_POINTS
+        run = TWO_TONE_RUN.format(step=step, start=TWO_TONE_SETTLE, stop=TWO_TONE_SETTLE + TWO_TONE_PERIOD,
+                                  data="two_tone.dat")
         deck = TWO_TONE.format(fixture=self.fixture, amplitude=2 * tone_amplitude, low=TWO_TONE_HZ[0],
-                               high=TWO_TONE_HZ[1], step=step, start=TWO_TONE_SETTLE,
-                               stop=TWO_TONE_SETTLE + TWO_TONE_PERIOD)
+                               high=TWO_TONE_HZ[1], run=run)
         log_path = self.simulate("two_tone", deck)
         read_code(log_path, read_log(log_path))
         return two_tone_spectrum(self.folder / "two_tone.dat", step)
@@ -396,18 +401,29 @@ def environment(name):
     return value
 
 
+def signoff_bench():
+    """The bench of a signoff run, in its folder and on its header and netlist."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ModelError(f"{path} is missing")
+    return Bench(folder, header, netlist, Path.cwd())
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--two-tone", action="store_true", help="also run a transistor two-tone at the same back-off")
     args = parser.parse_args(argv)
 
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
-        for path in (header, netlist):
-            if not path.is_file():
-                raise ModelError(f"{path} is missing")
-        bench = Bench(folder, header, netlist, Path.cwd())
+        bench = signoff_bench()
+        folder = bench.folder
         figures, model, model_two_tone = sweep(bench, folder)
         if args.two_tone:
             spectrum = bench.two_tone(model_two_tone.total_input_dbm)
@@ -418,8 +434,7 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -47,15 +47,7 @@ adrive %vd([src 0]) drive
 + amplstep=false)
 rsrc src rf_in 50
 
-.control
-set num_threads=1
-save v(rf_out)
-tran {step:.10g} {stop:.10g} {start:.10g} {step:.10g}
-linearize v(rf_out)
-wrdata {data} v(rf_out)
-.endc
-.end
-"""
+{run}"""
 
 
 def two_tone_envelope(total_input_dbm, time):
@@ -98,8 +90,8 @@ def run_two_tone(bench, name, code, total_input_dbm, lookup=None):
 
     drive_file, data_file = f"{name}_drive.txt", f"{name}_two_tone.dat"
     np.savetxt(bench.folder / drive_file, np.column_stack([time, voltage]), fmt=("%.12e", "%.9e"))
-    deck = TWO_TONE.format(name=name, fixture=bench.fixture, drive=drive_file, data=data_file, step=STEP, stop=stop,
-                           start=SETTLE)
+    run = model_bench.TWO_TONE_RUN.format(step=STEP, start=SETTLE, stop=stop, data=data_file)
+    deck = TWO_TONE.format(name=name, fixture=bench.fixture, drive=drive_file, run=run)
     log_path = bench.simulate(name, deck)
     found = model_bench.read_code(log_path, model_bench.read_log(log_path))
     if found != code:
@@ -142,20 +134,14 @@ def measure(bench, folder, corner):
 
 def main():
     try:
-        folder = Path(model_bench.environment("SIGNOFF_DIR"))
         corner = model_bench.environment("SIGNOFF_CORNER")
-        header = Path(model_bench.environment("SIGNOFF_HEADER"))
-        netlist = Path(model_bench.environment("SIGNOFF_NETLIST"))
-        for path in (header, netlist):
-            if not path.is_file():
-                raise ModelError(f"{path} is missing")
-        figures = measure(model_bench.Bench(folder, header, netlist, Path.cwd()), folder, corner)
+        bench = model_bench.signoff_bench()
+        figures = measure(bench, bench.folder, corner)
     except ModelError as error:
         print(f"predistortion: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    model_bench.print_figures(figures)
     return 0
 
 
