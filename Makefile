@@ -79,14 +79,14 @@ two-tone: extracted
 	$(SIGNOFF) sim model/two_tone.toml two_tone --corner tt --out build/two_tone
 	cp build/two_tone/spec/two_tone/tt/two_tone_record.csv doc/two_tone.csv
 
-# predistortion tables of tt and ss_cold, each from the sweep of its own predistortion run, outside the sign-off run.
-# the tables are made whatever the run's row says, and a run that left no sweep stops the loop.
+# predistortion tables of tt and ss_cold, each the one that its own predistortion run made, outside the sign-off run.
+# the tables are kept whatever the run's row says, and a run that left no table stops the loop.
 predistortion: rtl netlist extracted
 	rm -rf build/predistortion
 	-$(SIGNOFF) sim $(CONFIG) predistortion --corner tt,ss_cold -j 2 --out build/predistortion/runs
 	for corner in tt ss_cold; do \
-		$(PYTHON_EXE) model/predistortion.py build/predistortion/runs/spec/predistortion/$$corner/sweep.csv \
-			build/predistortion/$$corner.txt --corner $$corner || exit 1; done
+		cp build/predistortion/runs/spec/predistortion/$$corner/predistortion.txt build/predistortion/$$corner.txt \
+			|| exit 1; done
 
 # the datasheet's runs at every corner with the core extracted, outside the sign-off run, then its figures in doc/.
 # power sweeps 8 dB past its sign-off range in both modes to find the input at which a stress row first breaks.

@@ -473,8 +473,8 @@ A table of each corner holds 64 entries over the input amplitude, from zero to t
 corner's sweep. Each entry holds a drive word, unsigned Q1.15 of that full scale, and a phase word, signed Q0.15 of pi
 radians in two's complement, both in hexadecimal. The file's header names the generator, the corner, the input step and
 full scale in volts and dBm, and both formats. A baseband interpolates both words linearly between entries and holds
-entry 63 beyond full scale. ``make predistortion`` writes ``build/predistortion/tt.txt`` and
-``build/predistortion/ss_cold.txt`` from the sweeps of the ``predistortion`` bench at those corners.
+entry 63 beyond full scale. ``make predistortion`` copies the tables that the ``predistortion`` bench makes at tt
+and ss_cold, each from its own sweep, to ``build/predistortion/tt.txt`` and ``build/predistortion/ss_cold.txt``.
 
 Saturating drive at the two-tone's peak
     The peak envelope of the bench's two-tone reaches the input P1dB, whose linear target lies 1 dB above the output

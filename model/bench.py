@@ -245,11 +245,11 @@ class Bench:
             raise ModelError(f"ngspice exited {done.returncode} on {deck_path}; see {log_path}")
         return log_path
 
-    def coarse(self, beyond_db=COARSE_BEYOND_DB, step_db=COARSE_STEP_DB, jump_dbm=None):
+    def coarse(self, beyond_db=COARSE_BEYOND_DB, jump_dbm=None):
         """Trim code and levels of the coarse sweep; with jump_dbm, the second level is jump_dbm."""
         jump = "" if jump_dbm is None else JUMP.format(level=jump_dbm)
         deck = COARSE.format(fixture=self.fixture, source=SINGLE_TONE, measure=self.measure, first=FIRST_LEVEL_DBM,
-                             most=MOST_COARSE_LEVELS, beyond=beyond_db, step=step_db, jump=jump)
+                             most=MOST_COARSE_LEVELS, beyond=beyond_db, step=COARSE_STEP_DB, jump=jump)
         return read_run(self.simulate("coarse", deck))
 
     def fine(self, name, levels):

@@ -105,7 +105,7 @@ def measure(bench, folder, corner):
     table = model_bench.write_table(folder / "sweep.csv", coarse)
     inverse = predistortion.Inverse(table)
     table_path = folder / "predistortion.txt"
-    predistortion.Lookup.of(inverse, corner).write(table_path, "the sweep.csv of this run")
+    predistortion.Lookup.of(inverse, corner).write(table_path, folder / "sweep.csv")
     lookup = predistortion.Lookup.read(table_path)
 
     input_p1db = inverse.model.input_p1db_dbm()
