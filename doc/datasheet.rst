@@ -345,8 +345,9 @@ Sequencing
 
 - ``clk`` must be stopped while ``pd`` is high. It may stop in the same instant as ``pd`` rises, since ``pd`` acts on
   the logic at once; a clock left running would add its clock power to the sleep current.
-- ``en`` should rise no sooner than 5 us after ``pd`` falls or ``lp`` changes. An earlier ``en`` is accepted, but its
-  first strobe waits until 5 us (40 cycles) have passed, and the calibration then takes longer than 39 cycles.
+- ``en`` must rise no sooner than 5 us after ``pd`` falls or ``lp`` changes. An earlier ``en`` is accepted, but its
+  first strobe waits until 5 us (40 cycles) have passed, and the calibration then takes up to 74 cycles from ``en``
+  (73.7 in ``cal_lp_change``), more than the 64 of the specification.
 - A change of ``lp`` lowers ``done``, and a change during a search returns the logic to idle with the code held.
 - With ``pd`` high from power-up, the supplies may ramp in any order. An ``en`` held high right through a sleep starts
   no new search at wake-up.
@@ -414,6 +415,10 @@ The Run column names one of three runs.
   ``--at extend_db=8`` through ``signoff sim signoff/pa.toml``. Its figures agree with those of ``check`` to every
   digit that the README records. It also ran ``model`` at tt for the model's curves.
 - ``two-tone`` is ``make two-tone`` of 2026-12-21, a transistor two-tone at tt beside the model's.
+
+These figures describe the circuit before the driver, match, sense pair and comparator were drawn. The drawn circuit
+gives less: an output P1dB of 13.70 dBm (ff_cold), a PAE of 25.2% (ff_hot) and a gain of 16.74 dB (ss_hot) in the
+``rugged`` run, whose figures the README gives.
 
 .. list-table::
    :header-rows: 1
